@@ -1,0 +1,3 @@
+name = "garbled"
+cr = "90 fF
+cs = "90 fF"

@@ -1,0 +1,5 @@
+import sys
+
+from waitcalsizer.cli import main
+
+sys.exit(main())

@@ -1,0 +1,103 @@
+"""Unit choice and common-centroid placement of the capfe_caps array (Cr, Cs and C_C)."""
+
+import math
+from dataclasses import dataclass
+
+from waitcalsizer import kit
+from waitcalsizer.inputs import Design
+
+GROUPS = ("cr", "cs", "cc")
+DUMMY = "d"
+
+# group: (bottom-plate net, top-plate net)
+NETS = {"cr": ("BR", "X"), "cs": ("BS", "X"), "cc": ("D", "X"), DUMMY: ("VSS", "VSS")}
+
+
+class PlacementError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class CapsPlan:
+    design: str
+    unit_side: float  # um, square MIM
+    unit_ff: float
+    counts: dict
+    grid: tuple  # rows of group names, ring included, row 0 at the bottom
+
+    @property
+    def values_ff(self) -> dict:
+        return {group: count * self.unit_ff for group, count in self.counts.items()}
+
+
+def _si(text) -> float:
+    if isinstance(text, (int, float)):
+        return float(text)
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def mim_density() -> tuple[float, float]:
+    """cap_cmim area term in fF/um2 and perimeter term in fF/um, from the kit's techParams (F/m2, F/m)."""
+    return _si(kit.rule("cmim_caspec")) * 1e3, _si(kit.rule("cmim_cpspec")) * 1e9
+
+
+def mim_ff(width: float, length: float) -> float:
+    area, perimeter = mim_density()
+    return area * width * length + perimeter * 2 * (width + length)
+
+
+def side_for(unit_ff: float) -> float:
+    """Side in um of a square MIM of UNIT_FF, on the kit's grid."""
+    area, perimeter = mim_density()
+    side = (-4 * perimeter + math.sqrt((4 * perimeter) ** 2 + 4 * area * unit_ff)) / (2 * area)
+    grid = kit.rule("grid")
+    return round(round(side / grid) * grid, 6)
+
+
+def place(counts: dict) -> tuple:
+    """Rows of group names: every group point-symmetric about the centre, inside a full ring of dummies."""
+    odd = [group for group, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise PlacementError(f"only one group may have an odd count, not {', '.join(odd)}")
+    total = sum(counts.values())
+    shapes = [(width, height) for height in range(1, 64) for width in range(height, 2 * height + 1)]
+    shapes = [shape for shape in shapes if shape[0] * shape[1] >= total and (shape[0] % 2 and shape[1] % 2) == bool(odd)]
+    columns, rows = min(shapes, key=lambda shape: (shape[0] * shape[1], shape[0] - shape[1]), default=(0, 0))
+    if not columns:
+        raise PlacementError(f"no grid found for {total} units")
+
+    # pairs of cells mirrored through the centre, nearest first
+    cells = [(column, row) for row in range(rows) for column in range(columns)]
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    order = sorted(cells, key=lambda cell: (math.hypot(cell[0] - centre[0], cell[1] - centre[1]), cell[1], cell[0]))
+    assignment = {}
+    if odd:
+        middle = (columns // 2, rows // 2)
+        assignment[middle] = odd[0]
+    remaining = {group: count - (1 if group in odd else 0) for group, count in counts.items()}
+    turn = sorted(remaining, key=lambda group: remaining[group])
+    index = 0
+    for cell in order:
+        if cell in assignment:
+            continue
+        mirror = (columns - 1 - cell[0], rows - 1 - cell[1])
+        wanting = [group for group in turn if remaining[group] > 0]
+        if not wanting:
+            group = DUMMY
+        else:
+            group = wanting[index % len(wanting)]
+            index += 1
+            remaining[group] -= 2
+        assignment[cell] = group
+        assignment[mirror] = group
+
+    inner = [[assignment[(column, row)] for column in range(columns)] for row in range(rows)]
+    ring = [DUMMY] * (columns + 2)
+    return tuple([tuple(ring)] + [tuple([DUMMY] + row + [DUMMY]) for row in inner] + [tuple(ring)])
+
+
+def plan(design: Design, cc_ff: float, units_cr: int) -> CapsPlan:
+    unit_ff = design.cr / units_cr
+    counts = {"cr": units_cr, "cs": round(design.cs / unit_ff), "cc": max(1, round(cc_ff / unit_ff))}
+    return CapsPlan(design.name, side_for(unit_ff), mim_ff(side_for(unit_ff), side_for(unit_ff)), counts, place(counts))

@@ -1,0 +1,48 @@
+# waitcalsizer
+
+waitcalsizer sizes, draws and prepares for sign-off `capfe`, a self-calibrating charge-redistribution front end that measures the difference between a reference capacitor Cr and a sense capacitor Cs on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) and cap_cmim. The circuit follows "A Digital Technique for Precise Measurement of Capacitor Differences, with Application to Capacitive Integrated Sensors" (Kung, MIT, 1987), with the closed-loop topology of its section 3.3.1 and the merged sequence of its appendix A.3.
+
+A design is described by a short input file in designs/ (Cr, Cs, the dC range, the top-node parasitic, the supply and temperature ranges, the clock and the trim capacitance C_T). The tool writes the sizing, the xschem schematics, their SPICE netlists and the layouts into build/NAME/.
+
+## Set-up
+
+On a fresh machine with the tools listed below, from the repository's root:
+
+    make          # sizes and draws designs/capfe90.toml into build/capfe90/
+    make test     # runs the tests
+
+`make` creates the Python environment in .venv on its first run.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| Python 3.11 | the package, with numpy, scipy, sympy, spicelib, jinja2, klayout and pytest from PyPI |
+| the IHP SG13G2 kit under $PDK_ROOT | models, rule values, layer table, xschem symbols |
+| xschem | netlists the generated schematics |
+| KLayout | the kit's PCells, in the geometry comparison tests only |
+| ngspice | benches and device data |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which is the list of what is not built or not met yet.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make` | sizes and draws capfe90 (`make draw DESIGN=capfe26` for the other pair) |
+| `make designs` | sizes and draws both designs |
+| `make schematics` | refreshes the committed schematics in xschem/NAME/ from the build |
+| `make test` | pytest |
+| `make signoff` | `signoff run` on both configurations |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| waitcalsizer/ | the package: inputs, sizing, schematic writer and templates, layout primitives and generators, own checks |
+| designs/ | input files capfe90.toml and capfe26.toml |
+| xschem/ | generated schematics, committed, one folder per design |
+| signoff/ | the signoff configurations, the locked limits copies and the pending list |
+| doc/ | design notes and the table of review findings |
+| tests/ | cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches of planted faults) |
