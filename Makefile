@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all draw designs schematics test signoff clean
+.PHONY: all draw designs schematics test signoff ktc clean
 
 all: draw
 
@@ -32,6 +32,10 @@ test: $(PYTHON)
 
 signoff: designs
 	for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
+
+# STUDIES OUTSIDE CI
+ktc: $(PYTHON)
+	$(PYTHON) -m waitcalsizer.ktc --build build/ktc
 
 clean:
 	rm -rf build
