@@ -5,9 +5,11 @@ from dataclasses import dataclass
 
 from waitcalsizer import kit
 from waitcalsizer.inputs import Design
+from waitcalsizer.layout import mim
 
 GROUPS = ("cr", "cs", "cc")
 DUMMY = "d"
+VALUE_TOLERANCE = 0.01  # drawn Cr and Cs against the design
 
 # group: (bottom-plate net, top-plate net)
 NETS = {"cr": ("BR", "X"), "cs": ("BS", "X"), "cc": ("D", "X"), DUMMY: ("VSS", "VSS")}
@@ -55,6 +57,59 @@ def side_for(unit_ff: float) -> float:
     return round(round(side / grid) * grid, 6)
 
 
+def _exposure(assignment: dict, columns: int, rows: int, group: str) -> float:
+    """Capacitor units beside the units of GROUP in their rows, per unit.
+
+    The top plates are strapped along the rows, and every strap passes over the bottom plates of the two
+    units it joins, so a unit at the end of a row run picks up less of that coupling than one inside it."""
+    cells = [cell for cell, name in assignment.items() if name == group]
+    if not cells:
+        return 0.0
+    beside = 0
+    for column, row in cells:
+        for other in ((column - 1, row), (column + 1, row)):
+            beside += assignment.get(other, DUMMY) != DUMMY
+    return beside / len(cells)
+
+
+def _balance(assignment: dict, columns: int, rows: int) -> None:
+    """Exchange mirrored pairs of Cr and Cs until both see the same row neighbours; centroids stay put."""
+    first, second = "cr", "cs"
+
+    def pairs(group):
+        found = []
+        for cell, name in sorted(assignment.items(), key=lambda item: (item[0][1], item[0][0])):
+            mirror = (columns - 1 - cell[0], rows - 1 - cell[1])
+            if name == group and cell < mirror:
+                found.append((cell, mirror))
+        return found
+
+    def imbalance():
+        return abs(_exposure(assignment, columns, rows, first) - _exposure(assignment, columns, rows, second))
+
+    for _ in range(columns * rows):
+        best, choice = imbalance(), None
+        for pair_first in pairs(first):
+            for pair_second in pairs(second):
+                for cell in pair_first:
+                    assignment[cell] = second
+                for cell in pair_second:
+                    assignment[cell] = first
+                trial = imbalance()
+                for cell in pair_first:
+                    assignment[cell] = first
+                for cell in pair_second:
+                    assignment[cell] = second
+                if trial < best - 1e-9:
+                    best, choice = trial, (pair_first, pair_second)
+        if choice is None:
+            return
+        for cell in choice[0]:
+            assignment[cell] = second
+        for cell in choice[1]:
+            assignment[cell] = first
+
+
 def place(counts: dict) -> tuple:
     """Rows of group names: every group point-symmetric about the centre, inside a full ring of dummies."""
     odd = [group for group, count in counts.items() if count % 2]
@@ -92,12 +147,28 @@ def place(counts: dict) -> tuple:
         assignment[cell] = group
         assignment[mirror] = group
 
+    _balance(assignment, columns, rows)
     inner = [[assignment[(column, row)] for column in range(columns)] for row in range(rows)]
     ring = [DUMMY] * (columns + 2)
     return tuple([tuple(ring)] + [tuple([DUMMY] + row + [DUMMY]) for row in inner] + [tuple(ring)])
 
 
 def plan(design: Design, cc_ff: float, units_cr: int) -> CapsPlan:
+    """Square units of Cr / UNITS_CR on the kit's grid, and as many for Cs and C_C; the values stay within 1 %."""
+    if not isinstance(units_cr, int) or units_cr < 1:
+        raise PlacementError(f"{design.name}: Cr needs at least one unit, not {units_cr!r}")
     unit_ff = design.cr / units_cr
+    side = side_for(unit_ff)
+    try:
+        mim.check_size(side, side)
+    except mim.MimError as error:
+        raise PlacementError(f"{design.name}: {units_cr} units for {design.cr:g} fF: {error}") from None
+    unit_ff = mim_ff(side, side)
     counts = {"cr": units_cr, "cs": round(design.cs / unit_ff), "cc": max(1, round(cc_ff / unit_ff))}
-    return CapsPlan(design.name, side_for(unit_ff), mim_ff(side_for(unit_ff), side_for(unit_ff)), counts, place(counts))
+    for group, wanted in (("cr", design.cr), ("cs", design.cs)):
+        drawn = counts[group] * unit_ff
+        if abs(drawn - wanted) > VALUE_TOLERANCE * wanted:
+            raise PlacementError(
+                f"{design.name}: {counts[group]} units of {unit_ff:.4f} fF give {drawn:.3f} fF for {group}, not {wanted:g} fF"
+            )
+    return CapsPlan(design.name, side, unit_ff, counts, place(counts))

@@ -1,0 +1,73 @@
+Review findings and what covers them
+====================================
+
+The plan of capfe was read twice before any circuit existed. The first review found the eight cases below, and the plan was changed for each. The second review added one more case. Each row names the test or run that covers the finding in this repository, or says plainly that it is not built yet. The signoff/pending list carries every part that is still missing.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - LSB_fF follows the MIM density, so an untrimmed reading of a 3 % difference is off by -0.25 fF at ss_cold (wcs) and +0.3 fF at ff_hot (bcs).
+     - blocker
+     - A gain trim of each part against a known C_T at X, run at each corner and sample before the readings. C_T differs from every planted value, and LSB_fF is never fitted to the bench's truth.
+     - Input check that C_T fits the dC range and differs from the planted values: tests/test_inputs.py::test_relations. The measure bench rows at ss_cold and ff_hot and the trim arithmetic test are not built yet.
+   * - 2
+     - S3 eight times wider cannot fail the offset row, because its charge cancels in the merged sequence and no range limit separates one S3 from eight.
+     - blocker
+     - The closed-loop topology takes the offset out of the calibration code, and the sequencer flags a calibration code outside an explicit window of twice the worst S3 charge plus kT/C and the residual offset.
+     - Not built yet: the S3 fault entry on the offset row and the sequencer's window flag test (signoff/pending, capfe:fault:s3_eight_wide).
+   * - 3
+     - A planted residual charge drawn as series R-C branches beside Cr and Cs cancels, because PHI_R and PHI_S are complementary.
+     - serious
+     - The pair bench plants q as a known current pulse into X at each falling edge of PHI_R and PHI_S, with the same sign in both sequences.
+     - Not built yet: the pair bench and its qr_error row with q of each sign.
+   * - 4
+     - The residual-charge formula had the wrong sign, units and factor for merged readings.
+     - serious
+     - dC = (R+ - R-)/2 and q/VDD = (R+ + R-)/2, both in fF.
+     - Not built yet: the hand-calculated cases of each sign in the pair tests.
+   * - 5
+     - The range budget started at mid code with typical values, so a 4 % difference with 500 fF added could end at code 0 or 1023 and read 0.5 fF wrong without a flag.
+     - serious
+     - Every share at its worst corner, the span divided by 0.9, the Cr - Cs mismatch and kT/C added, the reset code offset by the S3 share, and an end-code flag in the sequencer.
+     - Not built yet: the sizing tests of the budget, the crossing run at the range edge and the sequencer's end-code test.
+   * - 6
+     - One DAC MSB unit removed cannot fail the 0.1 fF dC error row, because it moves a reading by 1 LSB only where the two codes straddle code 512.
+     - serious
+     - The required entry is kept as a listed miss with this arithmetic, and an own check of the DAC step from code 511 to 512 at D catches the same patch.
+     - Not built yet: both fault entries and the DAC step bench (signoff/pending, capfe:fault:msb_unit_dc_error and capfe:fault:msb_unit_step).
+   * - 7
+     - VCM noise was missing: with 5 uA and 1 pF it is about 64 uV rms, 0.066 fF at 3 sigma with 500 fF added.
+     - serious
+     - A budget of 15 uV rms at the reference input, met by about 20 pF of decoupling or by sampling VCM on a matched node when S3 opens.
+     - Not built yet: the comparator's .noise run with VCM and the kT/C study.
+   * - 8
+     - The CI budget did not fit 2 cores.
+     - serious
+     - Spec faults run on the three corner rows only, RC extraction only while one extraction takes at most 3 minutes, and a make target that times one measure run and one extraction.
+     - Not built yet: the timing target. The signoff times of capfe_caps are in the closing notes of the session that built it.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Rule taken
+     - State
+   * - 1
+     - C_T of about 3.6 fF joined between the X pin and an outside driver steps with any stray capacitance from the driver's lead to X. 1 fF of stray makes LSB_fF 22 % low, and 0.14 fF already uses the whole 0.1 fF row. An ideal C_T in the bench hides this.
+     - The trim bench will carry the worst driver-to-X stray, and the error budget will give it a line. A larger known capacitor with a proportionally smaller known step is the first fix to try.
+     - Not built yet, because no trim or measure bench exists. Listed in signoff/pending as capfe:review:trim_stray.

@@ -1,0 +1,1 @@
+"""Own checks of drawn and simulated results."""

@@ -1,0 +1,1 @@
+"""Layout primitives and cell generators, drawn with klayout.db."""
