@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all draw designs schematics test signoff ktc clean
+.PHONY: all draw designs schematics test signoff gmid switch ktc mismatch injection clean
 
 all: draw
 
@@ -15,16 +15,25 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $(PYTHON)
 
+# DEVICE DATA FROM THE KIT'S MODELS
+GMID = build/gmid/sg13_hv_nmos.csv
+SWITCH = build/switch/facts.json
+
+$(GMID): $(PYTHON) waitcalsizer/devices.py
+	$(PYTHON) -m waitcalsizer.devices gmid --out build/gmid
+
+$(SWITCH): $(PYTHON) waitcalsizer/switch.py
+	$(PYTHON) -m waitcalsizer.switch facts --out $(SWITCH)
+
+gmid: $(GMID)
+switch: $(SWITCH)
+
 # SIZING AND DRAWING
-draw: $(PYTHON)
+draw: $(GMID) $(SWITCH)
 	$(PYTHON) -m waitcalsizer draw designs/$(DESIGN).toml
 
-designs: $(PYTHON)
+designs: $(GMID) $(SWITCH)
 	for design in $(DESIGNS); do $(PYTHON) -m waitcalsizer draw designs/$$design.toml || exit 1; done
-
-# committed copies of the generated schematics
-schematics: designs
-	for design in $(DESIGNS); do mkdir -p xschem/$$design && cp build/$$design/xschem/*.sch xschem/$$design/ || exit 1; done
 
 # TESTS AND SIGN-OFF
 test: $(PYTHON)
@@ -33,9 +42,20 @@ test: $(PYTHON)
 signoff: designs
 	for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
 
+# committed copies of the generated schematics and of the sizing report of capfe90
+schematics: designs
+	for design in $(DESIGNS); do mkdir -p xschem/$$design && cp build/$$design/xschem/*.sch xschem/$$design/ || exit 1; done
+	cp build/capfe90/sizing.txt doc/sizing_capfe90.txt
+
 # STUDIES OUTSIDE CI
 ktc: $(PYTHON)
 	$(PYTHON) -m waitcalsizer.ktc --build build/ktc
+
+mismatch: $(PYTHON)
+	$(PYTHON) -m waitcalsizer.devices mismatch --out build/gmid/mismatch
+
+injection: $(PYTHON)
+	$(PYTHON) -m waitcalsizer.switch injection --out build/switch
 
 clean:
 	rm -rf build

@@ -19,12 +19,12 @@ First review
      - LSB_fF follows the MIM density, so an untrimmed reading of a 3 % difference is off by -0.25 fF at ss_cold (wcs) and +0.3 fF at ff_hot (bcs).
      - blocker
      - A gain trim of each part against a known C_T at X, run at each corner and sample before the readings. C_T differs from every planted value, and LSB_fF is never fitted to the bench's truth.
-     - Input check that C_T fits the dC range and differs from the planted values: tests/test_inputs.py::test_relations. The measure bench rows at ss_cold and ff_hot and the trim arithmetic test are not built yet.
+     - The input check that C_T fits the dC range and differs from the planted values (tests/test_inputs.py::test_relations), the sizing's trim share (tests/test_sizing.py::test_review_1_trim_reference_inside_the_range) and the trim arithmetic against worked cases (tests/test_thesis.py::test_trim_and_reading_of_a_worked_case, test_trim_at_its_limit). The measure bench rows at ss_cold and ff_hot are not built yet.
    * - 2
      - S3 eight times wider cannot fail the offset row, because its charge cancels in the merged sequence and no range limit separates one S3 from eight.
      - blocker
      - The closed-loop topology takes the offset out of the calibration code, and the sequencer flags a calibration code outside an explicit window of twice the worst S3 charge plus kT/C and the residual offset.
-     - Not built yet: the S3 fault entry on the offset row and the sequencer's window flag test (signoff/pending, capfe:fault:s3_eight_wide).
+     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). Not built yet: the S3 fault entry on the offset row and the sequencer's window flag test (signoff/pending, capfe:fault:s3_eight_wide).
    * - 3
      - A planted residual charge drawn as series R-C branches beside Cr and Cs cancels, because PHI_R and PHI_S are complementary.
      - serious
@@ -34,12 +34,12 @@ First review
      - The residual-charge formula had the wrong sign, units and factor for merged readings.
      - serious
      - dC = (R+ - R-)/2 and q/VDD = (R+ + R-)/2, both in fF.
-     - Not built yet: the hand-calculated cases of each sign in the pair tests.
+     - The pair arithmetic with a worked case of each sign of q and in both orders (tests/test_thesis.py::test_pair_with_positive_charge, test_pair_with_negative_charge, test_pair_in_both_orders). Not built yet: the pair bench that uses it.
    * - 5
      - The range budget started at mid code with typical values, so a 4 % difference with 500 fF added could end at code 0 or 1023 and read 0.5 fF wrong without a flag.
      - serious
      - Every share at its worst corner, the span divided by 0.9, the Cr - Cs mismatch and kT/C added, the reset code offset by the S3 share, and an end-code flag in the sequencer.
-     - Not built yet: the sizing tests of the budget, the crossing run at the range edge and the sequencer's end-code test.
+     - The sizing tests of the budget: every share added and divided by 0.9 (tests/test_sizing.py::test_span_adds_every_share), the mismatch share against a hand calculation (test_mismatch_share_by_hand), the worst corner of each share named and following the facts in either order (test_worst_corners_are_named, test_worst_corner_follows_the_facts_in_either_order), and the offset reset code with its window inside the codes (test_review_5_reset_code_and_window_fit_the_codes). Not built yet: the crossing run at the range edge and the sequencer's end-code test.
    * - 6
      - One DAC MSB unit removed cannot fail the 0.1 fF dC error row, because it moves a reading by 1 LSB only where the two codes straddle code 512.
      - serious
@@ -49,7 +49,7 @@ First review
      - VCM noise was missing: with 5 uA and 1 pF it is about 64 uV rms, 0.066 fF at 3 sigma with 500 fF added.
      - serious
      - A budget of 15 uV rms at the reference input, met by about 20 pF of decoupling or by sampling VCM on a matched node when S3 opens.
-     - Not built yet: the comparator's .noise run with VCM and the kT/C study.
+     - The sizing's VCM line, 24.4 pF for 15 uV at 125 C against the review's 64 uV for 1 pF (tests/test_sizing.py::test_review_7_vcm_decoupling), and the kT/C study, which sets a seeded transient and .noise against sqrt(kT/C) (tests/test_ktc.py::test_noise_study, test_transient_study). VCM is sampled with S3 in capfe_switch instead of decoupled. Not built yet: the comparator's .noise run with VCM.
    * - 8
      - The CI budget did not fit 2 cores.
      - serious

@@ -164,7 +164,8 @@ def plan(design: Design, cc_ff: float, units_cr: int) -> CapsPlan:
     except mim.MimError as error:
         raise PlacementError(f"{design.name}: {units_cr} units for {design.cr:g} fF: {error}") from None
     unit_ff = mim_ff(side, side)
-    counts = {"cr": units_cr, "cs": round(design.cs / unit_ff), "cc": max(1, round(cc_ff / unit_ff))}
+    # C_C is rounded up, so the DAC's span at X is never short of the budget
+    counts = {"cr": units_cr, "cs": round(design.cs / unit_ff), "cc": max(1, math.ceil(cc_ff / unit_ff - 1e-9))}
     for group, wanted in (("cr", design.cr), ("cs", design.cs)):
         drawn = counts[group] * unit_ff
         if abs(drawn - wanted) > VALUE_TOLERANCE * wanted:

@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, estimate, inputs, schematic
+from waitcalsizer import caps, devices, facts, inputs, schematic, sizing, switch
 from waitcalsizer.kit import KitError
 
 
@@ -19,34 +19,33 @@ def _write(path: Path, text: str) -> None:
     os.replace(temporary, path)
 
 
-def _plan(design: inputs.Design) -> tuple[dict, caps.CapsPlan]:
-    cc_ff = estimate.coupling_ff(design)
+def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tuple[dict, caps.CapsPlan]:
+    result = sizing.size(design, facts.gather(gmid, switch_facts))
     # an even count of units of about 5 fF for Cr, so that only C_C may need the centre cell
     units_cr = 2 * max(1, round(design.cr / 10.0))
-    plan = caps.plan(design, cc_ff, units_cr)
-    sizing = {
-        "design": design.name,
-        "source": "first estimate of C_C from the plan's range budget",
-        "cc_estimate_ff": round(cc_ff, 4),
+    plan = caps.plan(design, result["capacitance"]["cc_ff"], units_cr)
+    result["caps"] = {
         "unit_side_um": plan.unit_side,
-        "unit_ff": round(plan.unit_ff, 4),
+        "unit_ff": plan.unit_ff,
         "counts": plan.counts,
-        "values_ff": {group: round(value, 4) for group, value in plan.values_ff.items()},
+        "values_ff": plan.values_ff,
     }
-    return sizing, plan
+    _write(out / "sizing.json", json.dumps(result, indent=2) + "\n")
+    text = (
+        f"Written by waitcalsizer size designs/{design.name}.toml (make), from this repository's own ngspice runs "
+        f"of the kit's models ({gmid}, {switch_facts}) and the kit's mismatch library.\n\n"
+    )
+    text += sizing.report_text(result)
+    text += f"capfe_caps: unit {plan.unit_ff:.4f} fF ({plan.unit_side} um square), counts {plan.counts}, C_C drawn {plan.values_ff['cc']:.3f} fF\n"
+    _write(out / "sizing.txt", text)
+    print(f"{design.name}: LSB {result['lsb_ff']:.5f} fF, C_C {result['capacitance']['cc_ff']:.3f} fF, caps {plan.counts}, report {out / 'sizing.txt'}")
+    return result, plan
 
 
-def size(design: inputs.Design, out: Path) -> caps.CapsPlan:
-    sizing, plan = _plan(design)
-    _write(out / "sizing.json", json.dumps(sizing, indent=2) + "\n")
-    print(f"{design.name}: C_C estimate {sizing['cc_estimate_ff']} fF, unit {sizing['unit_ff']} fF, counts {plan.counts}")
-    return plan
-
-
-def draw(design: inputs.Design, out: Path) -> None:
+def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> None:
     from waitcalsizer.layout import caps_layout
 
-    plan = size(design, out)
+    _, plan = size(design, out, gmid, switch_facts)
     sch = out / "xschem" / "capfe_caps.sch"
     _write(sch, schematic.caps_schematic(plan))
     spice = schematic.netlist(sch, out / "spice")
@@ -63,16 +62,28 @@ def main(argv=None) -> int:
         command = commands.add_parser(name, help=words)
         command.add_argument("design", type=Path, help="designs/NAME.toml")
         command.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
+        command.add_argument("--gmid", type=Path, default=Path("build/gmid"), help="gm/ID tables (make gmid)")
+        command.add_argument("--switch", type=Path, default=Path("build/switch/facts.json"), help="switch facts (make switch)")
     arguments = parser.parse_args(argv)
 
     try:
         design = inputs.load(arguments.design)
         out = arguments.build / design.name
         if arguments.command == "size":
-            size(design, out)
+            size(design, out, arguments.gmid, arguments.switch)
         else:
-            draw(design, out)
-    except (inputs.InputError, caps.PlacementError, KitError, schematic.NetlistError) as error:
+            draw(design, out, arguments.gmid, arguments.switch)
+    except (
+        inputs.InputError,
+        caps.PlacementError,
+        KitError,
+        schematic.NetlistError,
+        sizing.SizingError,
+        devices.TableError,
+        devices.MismatchError,
+        switch.FactsError,
+        FileNotFoundError,
+    ) as error:
         print(f"waitcalsizer: {error}", file=sys.stderr)
         return 2
     return 0

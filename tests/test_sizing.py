@@ -1,0 +1,208 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from waitcalsizer import caps, inputs, sizing, thesis
+from waitcalsizer.sizing import Facts, PairFacts, SizingError
+from waitcalsizer.switch import SwitchFacts
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+SETTINGS = {"tt": (3.3, 27.0), "ss_cold": (2.97, -40.0), "ff_hot": (3.63, 125.0), "ff_hot_low": (2.97, 125.0), "ss_cold_high": (3.63, -40.0)}
+
+
+def switch(corner, threshold, resistance):
+    vdd, temperature = SETTINGS[corner]
+    return SwitchFacts(corner, corner, vdd, temperature, threshold, 4.6e-3, 3e-10, 1e-9, resistance, 0.3, 0.45)
+
+
+# made-up device facts, round numbers of the right order, so every figure below can be worked out by hand
+FACTS = Facts(
+    avt_n=7e-3,
+    avt_p=4.5e-3,
+    a_mim=0.01,
+    switch={
+        "tt": switch("tt", 0.75, 8e3),
+        "ss_cold": switch("ss_cold", 0.95, 15e3),
+        "ff_hot": switch("ff_hot", 0.55, 9e3),
+        "ff_hot_low": switch("ff_hot_low", 0.55, 12e3),
+        "ss_cold_high": switch("ss_cold_high", 0.95, 10e3),
+    },
+    pair_n=(PairFacts(15, 1.0, 0.5e-6, 100, 2.2e-15), PairFacts(15, 2.0, 0.25e-6, 200, 4.4e-15)),
+    load_p=(PairFacts(8, 2.0, 1e-6, 300, 2.5e-15), PairFacts(8, 5.0, 0.4e-6, 800, 6e-15), PairFacts(8, 10.0, 0.2e-6, 900, 12e-15)),
+    min_width_um=0.3,
+    min_length_um=0.45,
+)
+
+
+@pytest.fixture(scope="module")
+def capfe90():
+    return sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), FACTS)
+
+
+def test_worst_picks_the_greatest_in_either_order():
+    assert sizing.worst({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert sizing.worst({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+    assert sizing.worst({"a": -3.0, "b": -1.0}) == ("b", -1.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": "1"}, {"a": None}])
+def test_worst_refuses_empty_or_garbled(values):
+    with pytest.raises(SizingError):
+        sizing.worst(values)
+
+
+def test_lsb_against_the_capacitances(capfe90):
+    # one code moves Cu on D, and D shares its charge with C_C into X held at its level
+    unit = capfe90["dac"]["unit_ff"]
+    coupling = capfe90["capacitance"]["cc_ff"]
+    hand = unit * coupling / (1024 * unit + coupling)
+    assert capfe90["lsb_ff"] == pytest.approx(hand, rel=1e-6)
+    assert capfe90["lsb_ff"] * 1024 == pytest.approx(capfe90["budget"]["span_ff"], rel=1e-9)
+
+
+def test_span_adds_every_share(capfe90):
+    shares = capfe90["budget"]["shares"]
+    fixed = shares["dc_range"]["ff"] + shares["mismatch"]["ff"] + shares["window"]["ff"]
+    span = capfe90["budget"]["span_ff"]
+    assert span * 0.9 == pytest.approx(fixed + 8 * span / 1024, rel=1e-9)
+    assert shares["dc_range"]["ff"] == pytest.approx(2 * 3.6)
+
+
+def test_mismatch_share_by_hand(capfe90):
+    # 90 fF at 1.5 fF/um2 is 60 um2, so one capacitor has 1 % / sqrt(60) and the difference sqrt(2) of that
+    sigma = 90 * 0.01 / math.sqrt(60)
+    assert capfe90["budget"]["shares"]["mismatch"]["ff"] == pytest.approx(2 * 3 * math.sqrt(2) * sigma, rel=1e-3)
+
+
+def test_dac_unit_meets_the_dnl_budget_and_one_grid_less_does_not():
+    unit = sizing.dac_unit(0.01)
+    assert unit["msb_sigma_lsb"] <= 0.15
+    smaller = unit["side_um"] - caps.kit.rule("grid")
+    assert math.sqrt(1023) * 0.01 / smaller > 0.15
+
+
+def test_worst_corners_are_named(capfe90):
+    window = capfe90["budget"]["shares"]["window"]
+    # the largest drive and the lowest threshold give ff_hot the largest S3 charge
+    assert window["s3_corner"] == "ff_hot"
+    # kT/C and the residual grow with temperature and, as a share of dC, with a lower supply
+    assert window["symmetric_corner"] == "ff_hot_low"
+    assert capfe90["s3"]["settling_corner"] == "ss_cold"
+
+
+def test_worst_corner_follows_the_facts_in_either_order():
+    swapped = dict(FACTS.switch)
+    swapped["tt"] = dataclasses.replace(swapped["tt"], threshold_v=0.3)
+    result = sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, switch=swapped))
+    assert result["budget"]["shares"]["window"]["s3_corner"] == "tt"
+
+
+def test_review_2_eight_times_s3_leaves_the_window(capfe90):
+    s3 = capfe90["s3"]
+    assert s3["bound_w_um"] > s3["w_um"]
+    assert 8 * s3["w_um"] > s3["bound_w_um"]
+
+
+def test_review_5_reset_code_and_window_fit_the_codes(capfe90):
+    codes = capfe90["codes"]
+    lsb = capfe90["lsb_ff"]
+    shares = capfe90["budget"]["shares"]
+    reach = (shares["dc_range"]["ff"] + shares["mismatch"]["ff"]) / 2 / lsb
+    assert codes["reset"] < 512
+    assert codes["window_low"] - reach >= 0
+    assert codes["window_high"] + reach <= 1023
+
+
+def test_review_7_vcm_decoupling(capfe90):
+    # 15 uV rms at 125 C needs kT / (15 uV)^2, and 1 pF at 300 K gives the review's 64 uV
+    assert capfe90["vcm"]["decoupling_for_budget_pf"] == pytest.approx(1.380649e-23 * 398.15 / 15e-6**2 * 1e12, rel=1e-6)
+    assert thesis.ktc_voltage(1e-12, 300) == pytest.approx(64e-6, rel=0.01)
+
+
+def test_review_1_trim_reference_inside_the_range(capfe90):
+    assert capfe90["budget"]["shares"]["trim"]["inside"]
+
+
+def test_supply_just_over_the_budget(monkeypatch):
+    monkeypatch.setattr(sizing, "PREAMP_MAX_A", 95.01e-6)
+    with pytest.raises(SizingError, match="supply budget"):
+        sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), FACTS)
+
+
+def test_missing_corner_fails():
+    partial = {name: facts for name, facts in FACTS.switch.items() if name != "ff_hot"}
+    with pytest.raises(SizingError, match="ff_hot"):
+        sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, switch=partial))
+
+
+def offset_mv(pair, load):
+    # sigma of the pair and of the load referred to the input through gm_load / gm_pair, both per device
+    branch = 20e-6
+    width_pair = branch / pair.current_per_width
+    width_load = branch / load.current_per_width
+    ratio = load.gm_id / pair.gm_id
+    return 1e3 * math.sqrt(
+        2 * (7e-3 / math.sqrt(width_pair * pair.length_um)) ** 2 + 2 * (ratio * 4.5e-3 / math.sqrt(width_load * load.length_um)) ** 2
+    )
+
+
+def test_pair_is_the_shortest_meeting_the_offset_target(capfe90):
+    comparator = capfe90["comparator"]
+    # the load takes the longest table length up to 5 um
+    assert comparator["load_l_um"] == 5.0
+    short, long = FACTS.pair_n
+    assert offset_mv(short, FACTS.load_p[1]) > 1.5 > offset_mv(long, FACTS.load_p[1])
+    assert comparator["pair_l_um"] == 2.0
+    assert comparator["offset_sigma_mv"] == pytest.approx(offset_mv(long, FACTS.load_p[1]), rel=1e-9)
+    assert comparator["offset_target_met"]
+
+
+def test_pair_choice_does_not_depend_on_the_order_of_lengths():
+    reordered = dataclasses.replace(FACTS, pair_n=tuple(reversed(FACTS.pair_n)), load_p=tuple(reversed(FACTS.load_p)))
+    result = sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), reordered)
+    assert result["comparator"]["pair_l_um"] == 2.0 and result["comparator"]["load_l_um"] == 5.0
+
+
+def test_offset_target_just_missed(monkeypatch):
+    # a target just under the long pair's offset leaves no length meeting it: the lowest offset is kept and flagged
+    long_offset = offset_mv(FACTS.pair_n[1], FACTS.load_p[1]) * 1e-3
+    monkeypatch.setattr(sizing, "OFFSET_TARGET_V", long_offset * 0.999)
+    result = sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), FACTS)
+    assert not result["comparator"]["offset_target_met"]
+    assert result["comparator"]["pair_l_um"] == 2.0
+    monkeypatch.setattr(sizing, "OFFSET_TARGET_V", long_offset * 1.001)
+    assert sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), FACTS)["comparator"]["offset_target_met"]
+
+
+def test_no_gmid_facts_fail():
+    with pytest.raises(SizingError, match="gm/ID"):
+        sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, pair_n=()))
+
+
+def test_switch_facts_from_another_supply_fail():
+    moved = dict(FACTS.switch)
+    moved["ff_hot"] = dataclasses.replace(moved["ff_hot"], vdd_v=3.3)
+    with pytest.raises(SizingError, match="ff_hot were run at 3.3 V"):
+        sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, switch=moved))
+
+
+def test_s3_widens_when_settling_needs_it():
+    # 50 times the on-resistance at ss_cold makes it the slowest corner and needs a wider switch
+    slow = dict(FACTS.switch)
+    slow["ss_cold"] = dataclasses.replace(slow["ss_cold"], resistance_ohm_sq=750e3)
+    result = sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, switch=slow))
+    s3 = result["s3"]
+    assert s3["settling_corner"] == "ss_cold"
+    assert s3["w_um"] > 0.3
+    assert s3["w_um"] / s3["l_um"] >= s3["needed_w_over_l"]
+    assert s3["time_constant_ns"] * s3["time_constants_needed"] <= s3["allowed_ns"] * 1.0001
+
+
+def test_report_names_every_share(capfe90):
+    text = sizing.report_text(capfe90)
+    for words in ("dC range", "Cr - Cs mismatch", "S3 charge", "kT/C and residual", "quantisation", "MIM corner margin", "worst at ff_hot"):
+        assert words in text

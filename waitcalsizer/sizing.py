@@ -1,0 +1,405 @@
+"""Sizing of capfe from a design input and device facts of the kit, following the plan's sizing section."""
+
+import math
+from dataclasses import asdict, dataclass, field
+
+from waitcalsizer import caps, thesis
+from waitcalsizer.switch import SwitchFacts
+from waitcalsizer.inputs import Design
+
+CODES = 1024
+ADDED_CP_FF = 500.0
+BCS_MARGIN = 0.9  # the span is divided by this for the MIM corner that lowers every capacitor
+QUANTISATION_LSB = 8
+DNL_SIGMA_LSB = 0.15  # of the MSB step
+SETTLE_SHARE = 1 / 20  # of a clock, for X through S3
+SETTLE_TO_LSB = 0.1
+NOISE_PREAMP_V = 15e-6
+NOISE_VCM_V = 15e-6
+SUPPLY_A = 100e-6
+PREAMP_MAX_A = 40e-6
+PAIR_GM_ID = 15.0  # 1/V, moderate inversion for the NMOS input pair
+LOAD_GM_ID = 8.0  # 1/V, the PMOS mirror nearer strong inversion, so it adds less noise and offset
+OFFSET_TARGET_V = 1.5e-3  # sigma of the preamplifier, under the stretch row's 2 mV
+LOAD_LENGTH_MAX_UM = 5.0
+VCM_MAX_A = 5e-6
+GAMMA = 2 / 3  # thermal noise factor of a long channel
+SIGMA = 3
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class PairFacts:
+    """An input pair device at gm/ID and L, tt, 27 C."""
+
+    gm_id: float  # 1/V
+    length_um: float
+    current_per_width: float  # A/um
+    gain: float  # gm/gds
+    cgg_per_width: float  # F/um
+
+
+@dataclass(frozen=True)
+class Facts:
+    avt_n: float  # V um, threshold mismatch of one HV NMOS
+    avt_p: float  # V um, one HV PMOS
+    a_mim: float  # fraction um, one MIM capacitor
+    switch: dict  # corner name: SwitchFacts, run at that corner's supply and temperature
+    pair_n: tuple  # PairFacts of the input pair, one per length, by increasing length
+    load_p: tuple  # PairFacts of the mirror load, one per length
+    min_width_um: float
+    min_length_um: float
+    sources: dict = field(default_factory=dict)
+
+
+def corners(design: Design) -> list[Corner]:
+    """The specification's three corners and the crossings the ranges allow, for worst-case picks."""
+    low, high = design.vdd_min, design.vdd_max
+    cold, hot = design.temp_min, design.temp_max
+    return [
+        Corner("tt", "tt", design.vdd, 27.0),
+        Corner("ss_cold", "ss", low, cold),
+        Corner("ff_hot", "ff", high, hot),
+        Corner("ff_hot_low", "ff", low, hot),
+        Corner("ss_cold_high", "ss", high, cold),
+    ]
+
+
+def worst(values: dict) -> tuple[str, float]:
+    """The key with the greatest value; a tie keeps the first key."""
+    if not values:
+        raise SizingError("no values to pick a worst case from")
+    for key, value in values.items():
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise SizingError(f"value of {key} is not a number: {value!r}")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+# CAPACITANCES
+
+def mim_sigma_ff(capacitance_ff: float, a_mim: float) -> float:
+    """Sigma in fF of one MIM capacitor of CAPACITANCE_FF, from the Pelgrom term A_MIM (fraction um)."""
+    area_density, _ = caps.mim_density()
+    area = capacitance_ff / area_density
+    return capacitance_ff * a_mim / math.sqrt(area)
+
+
+def dac_unit(a_mim: float) -> dict:
+    """Unit of the DAC whose MSB step has a sigma of DNL_SIGMA_LSB, from 1023 independent units."""
+    area = (math.sqrt(CODES - 1) * a_mim / DNL_SIGMA_LSB) ** 2
+    grid = caps.kit.rule("grid")
+    side = math.ceil(math.sqrt(area) / grid - 1e-9) * grid
+    side = round(side, 6)
+    unit_ff = caps.mim_ff(side, side)
+    return {
+        "side_um": side,
+        "unit_ff": unit_ff,
+        "msb_sigma_lsb": math.sqrt(CODES - 1) * a_mim / side,
+        "total_ff": CODES * unit_ff,
+    }
+
+
+# SWITCH S3
+
+def s3_charge(width_um: float, length_um: float, facts: SwitchFacts, vdd: float, node_f: float) -> float:
+    """Worst charge in C that S3 leaves on X when it opens (all of its channel charge), negative."""
+    return thesis.switch_injection(
+        width_um * 1e-6,
+        length_um * 1e-6,
+        vdd - vdd / 2,
+        facts.threshold_v,
+        facts.cox_f_per_m2,
+        facts.overlap_f_per_m,
+        node_f,
+        channel_share=1.0,
+    ).charge_c
+
+
+# THE WHOLE SIZING
+
+def size(design: Design, facts: Facts) -> dict:
+    report = {"design": design.name, "sources": facts.sources}
+    every = corners(design)
+    by_name = {corner.name: corner for corner in every}
+
+    # comparator: mirror load at its longest table length up to LOAD_LENGTH_MAX_UM, input pair at the
+    # shortest length whose offset meets OFFSET_TARGET_V
+    if not facts.pair_n or not facts.load_p:
+        raise SizingError("no gm/ID facts for the input pair or the load")
+    loads = [entry for entry in facts.load_p if entry.length_um <= LOAD_LENGTH_MAX_UM] or [facts.load_p[0]]
+    load = max(loads, key=lambda entry: entry.length_um)
+    preamp_a = PREAMP_MAX_A
+    branch_a = preamp_a / 2
+    choices = [_pair(entry, load, branch_a, facts) for entry in sorted(facts.pair_n, key=lambda entry: entry.length_um)]
+    meeting = [choice for choice in choices if choice["offset_sigma"] <= OFFSET_TARGET_V]
+    chosen = meeting[0] if meeting else min(choices, key=lambda choice: choice["offset_sigma"])
+    pair = chosen["pair"]
+    width_pair, width_load = chosen["width_pair"], chosen["width_load"]
+    gm_pair, gm_load = chosen["gm_pair"], chosen["gm_load"]
+    gain, offset_sigma = chosen["gain"], chosen["offset_sigma"]
+    hot_k = thesis.kelvin(design.temp_max)
+    noise_factor = 2 * thesis.BOLTZMANN * hot_k * GAMMA * (1 + gm_load / gm_pair)
+    load_f = noise_factor / (gain * NOISE_PREAMP_V**2)
+    time_constant = load_f * gain / gm_pair
+    input_f = width_pair * pair.cgg_per_width
+    report["comparator"] = {
+        "preamp_current_ua": preamp_a * 1e6,
+        "pair_gm_id": pair.gm_id,
+        "pair_w_um": round(width_pair, 2),
+        "pair_l_um": pair.length_um,
+        "load_gm_id": load.gm_id,
+        "load_w_um": round(width_load, 2),
+        "load_l_um": load.length_um,
+        "gain": gain,
+        "offset_sigma_mv": offset_sigma * 1e3,
+        "offset_target_mv": OFFSET_TARGET_V * 1e3,
+        "offset_target_met": bool(meeting),
+        "output_load_ff": load_f * 1e15,
+        "output_time_constant_us": time_constant * 1e6,
+        "input_noise_uv": math.sqrt(noise_factor / (gain * load_f)) * 1e6,
+        "input_noise_corner": f"{design.temp_max:g} C",
+        "input_capacitance_ff": input_f * 1e15,
+    }
+
+    # VCM: kT/C of its decoupling at the hottest corner, unless it is sampled with S3
+    vcm_f = thesis.ktc_capacitance(NOISE_VCM_V, hot_k)
+    report["vcm"] = {
+        "decoupling_for_budget_pf": vcm_f * 1e12,
+        "noise_budget_uv": NOISE_VCM_V * 1e6,
+        "current_budget_ua": VCM_MAX_A * 1e6,
+        "corner": f"{design.temp_max:g} C",
+    }
+
+    # S3 from the smallest device up, C_C from the span; each depends on the other through C_X and the LSB
+    s3_length = facts.min_length_um
+    s3_width = facts.min_width_um
+    slow_name, slow_r = worst({corner.name: _switch(facts, corner).resistance_ohm_sq for corner in every})
+    slow = by_name[slow_name]
+    allowed_s = SETTLE_SHARE / (design.clock * 1e3)
+    dac = dac_unit(facts.a_mim)
+    pd_ff = 0.0  # parasitic of D, added once the DAC is drawn and extracted
+    cc_ff = 0.0
+    for _ in range(8):
+        junction_f = max(_switch(facts, corner).junction_f_per_m for corner in every) * s3_width * 1e-6
+        cx_total = (design.cr + design.cs + design.cp + cc_ff) * 1e-15 + input_f + junction_f
+        cx_added = cx_total + ADDED_CP_FF * 1e-15
+        budget = _budget(design, facts, every, cx_added, s3_width, s3_length, offset_sigma / gain)
+        span = budget["span_ff"]
+        cc_ff = span * (dac["total_ff"] + pd_ff) / (dac["total_ff"] - span)
+        lsb_ff = span / CODES
+        lsb_v = lsb_ff * 1e-15 * slow.vdd / cx_added
+        steps = math.log((slow.vdd / 2) / (SETTLE_TO_LSB * lsb_v))
+        needed_ratio = slow_r * cx_added * steps / allowed_s
+        s3_width = max(facts.min_width_um, round(needed_ratio * s3_length + 0.005, 2))
+
+    report["capacitance"] = {
+        "cx_ff": cx_total * 1e15,
+        "cx_added_ff": cx_added * 1e15,
+        "cc_ff": cc_ff,
+        "parts_ff": {
+            "cr": design.cr,
+            "cs": design.cs,
+            "cc": cc_ff,
+            "preamp_input": input_f * 1e15,
+            "s3_junction": junction_f * 1e15,
+            "cp": design.cp,
+        },
+    }
+    report["budget"] = budget
+    report["dac"] = dac | {"parasitic_d_ff": pd_ff}
+    report["lsb_ff"] = lsb_ff
+
+    window = budget["shares"]["window"]
+    bound = by_name[window["s3_corner"]]
+    per_um = -s3_charge(1.0, s3_length, _switch(facts, bound), bound.vdd, cx_added)
+    bound_width = window["one_side_ff"] * 1e-15 * bound.vdd / per_um
+    report["s3"] = {
+        "w_um": s3_width,
+        "l_um": s3_length,
+        "settling_corner": slow_name,
+        "on_resistance_kohm": slow_r * s3_length / s3_width / 1e3,
+        "time_constant_ns": slow_r * s3_length / s3_width * cx_added * 1e9,
+        "time_constants_needed": steps,
+        "allowed_ns": allowed_s * 1e9,
+        "needed_w_over_l": needed_ratio,
+        "worst_charge_fc": window["s3_ff"] / 2 * bound.vdd,
+        "worst_charge_corner": window["s3_corner"],
+        "bound_w_um": round(bound_width, 3),
+        "bound_w_over_l": bound_width / s3_length,
+    }
+    s3_side = window["s3_ff"] / 2
+
+    # reset code: the window centred on the middle code
+    offset_codes = round(s3_side / lsb_ff)
+    report["codes"] = {
+        "reset": CODES // 2 - offset_codes,
+        "window_low": CODES // 2 - offset_codes - math.ceil(budget["shares"]["window"]["symmetric_ff"] / lsb_ff),
+        "window_high": CODES // 2 + offset_codes + math.ceil(budget["shares"]["window"]["symmetric_ff"] / lsb_ff),
+        "convention": "a higher code moves X up, and S3 pulls X down when it opens",
+    }
+
+    # sampled kT/C of X
+    report["ktc"] = {
+        f"{temp:g}C": {
+            "cx_uv": thesis.ktc_voltage(cx_total, thesis.kelvin(temp)) * 1e6,
+            "cx_added_uv": thesis.ktc_voltage(cx_added, thesis.kelvin(temp)) * 1e6,
+            "cx_added_ac": thesis.ktc_charge(cx_added, thesis.kelvin(temp)) * 1e18,
+        }
+        for temp in (design.temp_min, 27.0, design.temp_max)
+    }
+
+    # supply
+    report["supply"] = {
+        "preamp_ua": preamp_a * 1e6,
+        "vcm_ua": VCM_MAX_A * 1e6,
+        "total_ua": (preamp_a + VCM_MAX_A) * 1e6,
+        "budget_ua": SUPPLY_A * 1e6,
+    }
+    if preamp_a + VCM_MAX_A > SUPPLY_A:
+        raise SizingError("the preamplifier and VCM take more than the supply budget")
+    return report
+
+
+def _pair(pair: PairFacts, load: PairFacts, branch_a: float, facts: Facts) -> dict:
+    width_pair = branch_a / pair.current_per_width
+    width_load = branch_a / load.current_per_width
+    gm_pair = pair.gm_id * branch_a
+    gm_load = load.gm_id * branch_a
+    offset_sigma = math.sqrt(
+        2 * (facts.avt_n / math.sqrt(width_pair * pair.length_um)) ** 2
+        + 2 * (gm_load / gm_pair * facts.avt_p / math.sqrt(width_load * load.length_um)) ** 2
+    )
+    return {
+        "pair": pair,
+        "width_pair": width_pair,
+        "width_load": width_load,
+        "gm_pair": gm_pair,
+        "gm_load": gm_load,
+        "gain": 1 / (1 / pair.gain + 1 / load.gain),
+        "offset_sigma": offset_sigma,
+    }
+
+
+def _switch(facts: Facts, corner: Corner) -> SwitchFacts:
+    try:
+        found = facts.switch[corner.name]
+    except KeyError:
+        raise SizingError(f"no switch facts for corner {corner.name}") from None
+    if abs(found.vdd_v - corner.vdd) > 1e-6 or abs(found.temperature_c - corner.temp) > 1e-6:
+        raise SizingError(
+            f"switch facts of {corner.name} were run at {found.vdd_v:g} V and {found.temperature_c:g} C, "
+            f"but the design puts that corner at {corner.vdd:g} V and {corner.temp:g} C"
+        )
+    return found
+
+
+def _budget(design, facts, every, cx_added_f, s3_width, s3_length, residual_v) -> dict:
+    """Range budget in fF of dC, each share at its worst corner."""
+    mismatch = SIGMA * math.sqrt(2) * mim_sigma_ff(design.cr, facts.a_mim)
+
+    s3 = {}
+    ktc = {}
+    for corner in every:
+        charge = s3_charge(s3_width, s3_length, _switch(facts, corner), corner.vdd, cx_added_f)
+        s3[corner.name] = -charge / corner.vdd * 1e15
+        ktc[corner.name] = (
+            SIGMA * thesis.ktc_charge(cx_added_f, thesis.kelvin(corner.temp)) / corner.vdd * 1e15
+            + SIGMA * residual_v * cx_added_f / corner.vdd * 1e15
+        )
+    s3_corner, s3_ff = worst(s3)
+    ktc_corner, symmetric = worst(ktc)
+    window = 2 * s3_ff + 2 * symmetric
+
+    fixed = 2 * design.range_ff + 2 * mismatch + window
+    span = fixed / (BCS_MARGIN - QUANTISATION_LSB / CODES)
+    return {
+        "span_ff": span,
+        "shares": {
+            "dc_range": {"ff": 2 * design.range_ff, "corner": "input, both signs"},
+            "mismatch": {"ff": 2 * mismatch, "corner": "3 sigma of Cr - Cs, both signs"},
+            "window": {
+                "ff": window,
+                "s3_ff": 2 * s3_ff,
+                "s3_corner": s3_corner,
+                "symmetric_ff": symmetric,
+                "symmetric_corner": ktc_corner,
+                "one_side_ff": 2 * s3_ff + symmetric,
+            },
+            "trim": {"ff": 0.0, "ct_ff": design.ct, "inside": design.ct <= design.range_ff},
+            "quantisation": {"ff": QUANTISATION_LSB * span / CODES, "lsb": QUANTISATION_LSB},
+            "bcs_margin": {"ff": span - span * BCS_MARGIN, "divisor": BCS_MARGIN},
+        },
+    }
+
+
+# REPORT
+
+def report_text(sizing: dict) -> str:
+    """A short plain-text report of a sizing, every share and budget line with its value and corner."""
+    budget = sizing["budget"]
+    shares = budget["shares"]
+    window = shares["window"]
+    capacitance = sizing["capacitance"]
+    comparator = sizing["comparator"]
+    s3 = sizing["s3"]
+    dac = sizing["dac"]
+    codes = sizing["codes"]
+    lines = [
+        f"Sizing of {sizing['design']}",
+        "",
+        "Top node X (fF)",
+        *(f"  {name:<14} {value:9.3f}" for name, value in capacitance["parts_ff"].items()),
+        f"  {'C_X':<14} {capacitance['cx_ff']:9.3f}",
+        f"  {'C_X + 500 fF':<14} {capacitance['cx_added_ff']:9.3f}",
+        "",
+        "Range budget (fF of dC)",
+        f"  dC range               {shares['dc_range']['ff']:8.4f}  {shares['dc_range']['corner']}",
+        f"  Cr - Cs mismatch       {shares['mismatch']['ff']:8.4f}  {shares['mismatch']['corner']}",
+        f"  S3 charge, twice       {window['s3_ff']:8.4f}  worst at {window['s3_corner']}",
+        f"  kT/C and residual      {2 * window['symmetric_ff']:8.4f}  3 sigma, both signs, worst at {window['symmetric_corner']}",
+        f"  quantisation           {shares['quantisation']['ff']:8.4f}  {shares['quantisation']['lsb']} LSB",
+        f"  MIM corner margin      {shares['bcs_margin']['ff']:8.4f}  span divided by {shares['bcs_margin']['divisor']}",
+        f"  span                   {budget['span_ff']:8.4f}",
+        f"  C_T                    {shares['trim']['ct_ff']:8.4f}  inside the dC range: {'yes' if shares['trim']['inside'] else 'no'}",
+        "",
+        f"LSB {sizing['lsb_ff']:.5f} fF, C_C {capacitance['cc_ff']:.3f} fF",
+        f"DAC unit {dac['unit_ff']:.3f} fF ({dac['side_um']:.3f} um square), MSB step sigma {dac['msb_sigma_lsb']:.3f} LSB, "
+        f"1024 units {dac['total_ff'] / 1000:.3f} pF, D parasitic {dac['parasitic_d_ff']:.1f} fF (not yet extracted)",
+        f"Codes: reset {codes['reset']}, calibration window {codes['window_low']} to {codes['window_high']} ({codes['convention']})",
+        "",
+        f"S3 W/L {s3['w_um']}/{s3['l_um']} um: settling at {s3['settling_corner']}, {s3['on_resistance_kohm']:.2f} kohm, "
+        f"tau {s3['time_constant_ns']:.2f} ns, {s3['time_constants_needed']:.1f} tau in {s3['allowed_ns']:.0f} ns "
+        f"(needs W/L {s3['needed_w_over_l']:.3f})",
+        f"  worst charge {s3['worst_charge_fc']:.3f} fC at {s3['worst_charge_corner']} (equation 4.1, whole channel), "
+        f"bound W {s3['bound_w_um']} um (W/L {s3['bound_w_over_l']:.2f})",
+        "",
+        f"Preamplifier {comparator['preamp_current_ua']:.0f} uA: pair W/L {comparator['pair_w_um']}/{comparator['pair_l_um']} um "
+        f"at gm/ID {comparator['pair_gm_id']}, load W/L {comparator['load_w_um']}/{comparator['load_l_um']} um at gm/ID {comparator['load_gm_id']}",
+        f"  gain {comparator['gain']:.1f}, offset sigma {comparator['offset_sigma_mv']:.3f} mV, input capacitance {comparator['input_capacitance_ff']:.2f} fF",
+        f"  output load {comparator['output_load_ff']:.0f} fF for {comparator['input_noise_uv']:.1f} uV rms at {comparator['input_noise_corner']}, "
+        f"time constant {comparator['output_time_constant_us']:.3f} us",
+        f"VCM: {sizing['vcm']['decoupling_for_budget_pf']:.1f} pF of decoupling for {sizing['vcm']['noise_budget_uv']:.0f} uV at {sizing['vcm']['corner']}, "
+        f"or VCM sampled when S3 opens",
+        "",
+        "Sampled kT/C of X",
+        *(
+            f"  {temp:>6}  {values['cx_uv']:7.1f} uV, {values['cx_added_uv']:7.1f} uV with 500 fF, {values['cx_added_ac']:7.1f} aC"
+            for temp, values in sizing["ktc"].items()
+        ),
+        "",
+        f"Supply: preamplifier {sizing['supply']['preamp_ua']:.0f} uA, VCM {sizing['supply']['vcm_ua']:.0f} uA, "
+        f"{sizing['supply']['total_ua']:.0f} of {sizing['supply']['budget_ua']:.0f} uA (the latch is dynamic and the SAR is in the bench)",
+    ]
+    return "\n".join(lines) + "\n"
