@@ -70,4 +70,4 @@ Second review
    * - 1
      - C_T of about 3.6 fF joined between the X pin and an outside driver steps with any stray capacitance from the driver's lead to X. 1 fF of stray makes LSB_fF 22 % low, and 0.14 fF already uses the whole 0.1 fF row. An ideal C_T in the bench hides this.
      - The trim bench will carry the worst driver-to-X stray, and the error budget will give it a line. A larger known capacitor with a proportionally smaller known step is the first fix to try.
-     - Not built yet, because no trim or measure bench exists. Listed in signoff/pending as capfe:review:trim_stray.
+     - The case holds for the plan: with the 3.4 fF C_T of capfe90, 1 fF of stray reads the 3 % difference 0.61 fF low (tests/test_review.py::test_second_review_1_the_case_holds_for_the_plan), and 0.14 fF already moves it past 0.1 fF, a listed miss kept as an expected failure (test_trim_tolerates_the_driver_stray). The trim bench is not built yet. Listed in signoff/pending as capfe:review:trim_stray.
