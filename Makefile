@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all draw designs schematics test signoff gmid switch ktc mismatch injection clean
+.PHONY: all draw designs schematics test signoff gmid switch ktc mismatch injection switch-benches clean
 
 all: draw
 
@@ -36,7 +36,8 @@ designs: $(GMID) $(SWITCH)
 	for design in $(DESIGNS); do $(PYTHON) -m waitcalsizer draw designs/$$design.toml || exit 1; done
 
 # TESTS AND SIGN-OFF
-test: $(PYTHON)
+# the tests read the sizing, the device data and the netlists of both designs
+test: designs
 	$(PYTHON) -m pytest -q tests
 
 signoff: designs
@@ -56,6 +57,9 @@ mismatch: $(PYTHON)
 
 injection: $(PYTHON)
 	$(PYTHON) -m waitcalsizer.switch injection --out build/switch
+
+switch-benches: draw
+	$(PYTHON) -m waitcalsizer.switch_benches all --sizing build/$(DESIGN)/sizing.json --out build/switch_benches
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ First review
      - VCM noise was missing: with 5 uA and 1 pF it is about 64 uV rms, 0.066 fF at 3 sigma with 500 fF added.
      - serious
      - A budget of 15 uV rms at the reference input, met by about 20 pF of decoupling or by sampling VCM on a matched node when S3 opens.
-     - The sizing's VCM line, 24.4 pF for 15 uV at 125 C against the review's 64 uV for 1 pF (tests/test_sizing.py::test_review_7_vcm_decoupling), and the kT/C study, which sets a seeded transient and .noise against sqrt(kT/C) (tests/test_ktc.py::test_noise_study, test_transient_study). VCM is sampled with S3 in capfe_switch instead of decoupled. Not built yet: the comparator's .noise run with VCM.
+     - The sizing's VCM line, 24.4 pF for 15 uV at 125 C against the review's 64 uV for 1 pF (tests/test_sizing.py::test_review_7_vcm_decoupling), and the kT/C study, which sets a seeded transient and .noise against sqrt(kT/C) (tests/test_ktc.py::test_noise_study, test_transient_study). capfe_switch samples VCM onto a hold capacitor as S3 opens, instead of decoupling it, so VCM's noise freezes and cancels; the VREF noise of that cell is set against kT/C_H at three corners (make switch-benches, doc/capfe_switch.md). Not built yet: the comparator's .noise run with VREF.
    * - 8
      - The CI budget did not fit 2 cores.
      - serious

@@ -111,10 +111,19 @@ def test_review_5_reset_code_and_window_fit_the_codes(capfe90):
     codes = capfe90["codes"]
     lsb = capfe90["lsb_ff"]
     shares = capfe90["budget"]["shares"]
+    window = shares["window"]
+    # the expected calibration code, reset plus S3's pull minus S_V's, sits on the middle code
+    assert codes["reset"] + (window["s3_ff"] - window["sv_ff"]) / 2 / lsb == pytest.approx(512, abs=0.5)
     reach = (shares["dc_range"]["ff"] + shares["mismatch"]["ff"]) / 2 / lsb
-    assert codes["reset"] < 512
     assert codes["window_low"] - reach >= 0
     assert codes["window_high"] + reach <= 1023
+
+
+def test_s_v_side_counts_c_x_over_c_h(capfe90):
+    window = capfe90["budget"]["shares"]["window"]
+    ratio = capfe90["capacitance"]["cx_added_ff"] / window["hold_ff"]
+    assert window["hold_ff"] == pytest.approx(capfe90["capacitance"]["cx_ff"])
+    assert window["sv_ff"] == pytest.approx(window["s3_ff"] * ratio, rel=1e-9)
 
 
 def test_review_7_vcm_decoupling(capfe90):

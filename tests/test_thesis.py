@@ -282,3 +282,14 @@ def test_reading_rejects_bad_input():
             thesis.reading_ff(bad, 342, 0.01)
         with pytest.raises(ThesisInputError, match="code_meas"):
             thesis.reading_ff(612, bad, 0.01)
+
+
+def test_injection_channel_factor():
+    thesis_figure = thesis.switch_injection(1e-6, 1e-6, 2.0, 0.5, 5e-3, 0.0, 1e-12).charge_c
+    whole = thesis.switch_injection(1e-6, 1e-6, 2.0, 0.5, 5e-3, 0.0, 1e-12, channel_factor=1.0).charge_c
+    # the whole triode channel W L Cox (Vgs - VT) against the thesis's 2/3 of it
+    assert whole == pytest.approx(-1e-12 * 1.5 * 5e-3)
+    assert thesis_figure == pytest.approx(whole * 2 / 3)
+    for bad in (0.0, 1.0001, float("nan"), "1"):
+        with pytest.raises(thesis.ThesisInputError):
+            thesis.switch_injection(1e-6, 1e-6, 2.0, 0.5, 5e-3, 0.0, 1e-12, channel_factor=bad)

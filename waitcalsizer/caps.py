@@ -173,3 +173,25 @@ def plan(design: Design, cc_ff: float, units_cr: int) -> CapsPlan:
                 f"{design.name}: {counts[group]} units of {unit_ff:.4f} fF give {drawn:.3f} fF for {group}, not {wanted:g} fF"
             )
     return CapsPlan(design.name, side, unit_ff, counts, place(counts))
+
+
+CC_EXCESS = 0.10  # C_C drawn above its sizing, as a share, before a finer unit is taken
+
+
+def choose(design: Design, cc_ff: float) -> CapsPlan:
+    """The coarsest plan, with an even count of units for Cr, whose C_C is at most CC_EXCESS above CC_FF."""
+    if not cc_ff > 0:
+        raise PlacementError(f"{design.name}: C_C must be above zero, not {cc_ff!r}")
+    plans = []
+    for units_cr in range(2, 81, 2):
+        try:
+            candidate = plan(design, cc_ff, units_cr)
+        except PlacementError:
+            continue
+        excess = candidate.values_ff["cc"] / cc_ff - 1
+        if excess <= CC_EXCESS:
+            return candidate
+        plans.append((excess, units_cr, candidate))
+    if not plans:
+        raise PlacementError(f"{design.name}: no legal unit for Cr {design.cr:g} fF and C_C {cc_ff:g} fF")
+    return min(plans, key=lambda entry: entry[:2])[2]

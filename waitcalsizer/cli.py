@@ -7,8 +7,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, devices, facts, inputs, schematic, sizing, switch
+from waitcalsizer import caps, devices, facts, inputs, schematic, sizing, switch, switch_cell
 from waitcalsizer.kit import KitError
+from waitcalsizer.layout import mos
 
 
 def _write(path: Path, text: str) -> None:
@@ -21,14 +22,15 @@ def _write(path: Path, text: str) -> None:
 
 def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tuple[dict, caps.CapsPlan]:
     result = sizing.size(design, facts.gather(gmid, switch_facts))
-    # an even count of units of about 5 fF for Cr, so that only C_C may need the centre cell
-    units_cr = 2 * max(1, round(design.cr / 10.0))
-    plan = caps.plan(design, result["capacitance"]["cc_ff"], units_cr)
+    plan = caps.choose(design, result["capacitance"]["cc_ff"])
+    dac = result["dac"]
+    drawn_cc = plan.values_ff["cc"]
     result["caps"] = {
         "unit_side_um": plan.unit_side,
         "unit_ff": plan.unit_ff,
         "counts": plan.counts,
         "values_ff": plan.values_ff,
+        "lsb_drawn_ff": dac["unit_ff"] * drawn_cc / (dac["total_ff"] + dac["parasitic_d_ff"] + drawn_cc),
     }
     _write(out / "sizing.json", json.dumps(result, indent=2) + "\n")
     text = (
@@ -36,23 +38,31 @@ def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tu
         f"of the kit's models ({gmid}, {switch_facts}) and the kit's mismatch library.\n\n"
     )
     text += sizing.report_text(result)
-    text += f"capfe_caps: unit {plan.unit_ff:.4f} fF ({plan.unit_side} um square), counts {plan.counts}, C_C drawn {plan.values_ff['cc']:.3f} fF\n"
+    text += (
+        f"capfe_caps: unit {plan.unit_ff:.4f} fF ({plan.unit_side} um square), counts {plan.counts}, "
+        f"C_C drawn {drawn_cc:.3f} fF, LSB with it {result['caps']['lsb_drawn_ff']:.5f} fF\n"
+    )
     _write(out / "sizing.txt", text)
     print(f"{design.name}: LSB {result['lsb_ff']:.5f} fF, C_C {result['capacitance']['cc_ff']:.3f} fF, caps {plan.counts}, report {out / 'sizing.txt'}")
     return result, plan
 
 
 def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> None:
-    from waitcalsizer.layout import caps_layout
+    from waitcalsizer.layout import caps_layout, switch_layout
 
-    _, plan = size(design, out, gmid, switch_facts)
-    sch = out / "xschem" / "capfe_caps.sch"
-    _write(sch, schematic.caps_schematic(plan))
-    spice = schematic.netlist(sch, out / "spice")
-    print(f"{design.name}: schematic {sch}, netlist {spice}")
-    gds = out / "capfe_caps.gds"
-    caps_layout.write(plan, gds)
-    print(f"{design.name}: layout {gds}")
+    result, plan = size(design, out, gmid, switch_facts)
+    switch_sizes = switch_cell.sizes_from(result)
+    cells = (
+        ("capfe_caps", schematic.caps_schematic(plan), lambda gds: caps_layout.write(plan, gds)),
+        ("capfe_switch", switch_cell.schematic(switch_sizes), lambda gds: switch_layout.write(switch_sizes, gds)),
+    )
+    for name, text, write_layout in cells:
+        sch = out / "xschem" / f"{name}.sch"
+        _write(sch, text)
+        spice = schematic.netlist(sch, out / "spice")
+        gds = out / f"{name}.gds"
+        write_layout(gds)
+        print(f"{design.name}: {name}: schematic {sch}, netlist {spice}, layout {gds}")
 
 
 def main(argv=None) -> int:
@@ -82,6 +92,8 @@ def main(argv=None) -> int:
         devices.TableError,
         devices.MismatchError,
         switch.FactsError,
+        switch_cell.SwitchSizeError,
+        mos.LayoutError,
         FileNotFoundError,
     ) as error:
         print(f"waitcalsizer: {error}", file=sys.stderr)

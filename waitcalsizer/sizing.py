@@ -114,7 +114,12 @@ def dac_unit(a_mim: float) -> dict:
 # SWITCH S3
 
 def s3_charge(width_um: float, length_um: float, facts: SwitchFacts, vdd: float, node_f: float) -> float:
-    """Worst charge in C that S3 leaves on X when it opens (all of its channel charge), negative."""
+    """Worst charge in C that S3 leaves on X when it opens, negative.
+
+    Equation 4.1 with all of the channel charge on the node, and with the whole triode channel
+    W L Cox (VGS - VT) in place of the thesis's 2/3, because the switch opens at zero VDS. With the
+    2/3 the simulated charge of S_V onto VREF exceeded this figure.
+    """
     return thesis.switch_injection(
         width_um * 1e-6,
         length_um * 1e-6,
@@ -124,6 +129,7 @@ def s3_charge(width_um: float, length_um: float, facts: SwitchFacts, vdd: float,
         facts.overlap_f_per_m,
         node_f,
         channel_share=1.0,
+        channel_factor=1.0,
     ).charge_c
 
 
@@ -195,7 +201,7 @@ def size(design: Design, facts: Facts) -> dict:
         junction_f = max(_switch(facts, corner).junction_f_per_m for corner in every) * s3_width * 1e-6
         cx_total = (design.cr + design.cs + design.cp + cc_ff) * 1e-15 + input_f + junction_f
         cx_added = cx_total + ADDED_CP_FF * 1e-15
-        budget = _budget(design, facts, every, cx_added, s3_width, s3_length, offset_sigma / gain)
+        budget = _budget(design, facts, every, cx_total, cx_added, s3_width, s3_length, offset_sigma / gain)
         span = budget["span_ff"]
         cc_ff = span * (dac["total_ff"] + pd_ff) / (dac["total_ff"] - span)
         lsb_ff = span / CODES
@@ -239,15 +245,14 @@ def size(design: Design, facts: Facts) -> dict:
         "bound_w_um": round(bound_width, 3),
         "bound_w_over_l": bound_width / s3_length,
     }
-    s3_side = window["s3_ff"] / 2
-
-    # reset code: the window centred on the middle code
-    offset_codes = round(s3_side / lsb_ff)
+    # reset code: the expected calibration code, S3's pull minus S_V's, lands on the middle code
+    symmetric_codes = math.ceil(window["symmetric_ff"] / lsb_ff)
+    reset = CODES // 2 - round((window["s3_ff"] - window["sv_ff"]) / 2 / lsb_ff)
     report["codes"] = {
-        "reset": CODES // 2 - offset_codes,
-        "window_low": CODES // 2 - offset_codes - math.ceil(budget["shares"]["window"]["symmetric_ff"] / lsb_ff),
-        "window_high": CODES // 2 + offset_codes + math.ceil(budget["shares"]["window"]["symmetric_ff"] / lsb_ff),
-        "convention": "a higher code moves X up, and S3 pulls X down when it opens",
+        "reset": reset,
+        "window_low": reset - math.ceil(window["sv_ff"] / lsb_ff) - symmetric_codes,
+        "window_high": reset + math.ceil(window["s3_ff"] / lsb_ff) + symmetric_codes,
+        "convention": "a higher code moves X up; S3 pulls X down and S_V pulls VREF down when they open",
     }
 
     # sampled kT/C of X
@@ -305,22 +310,30 @@ def _switch(facts: Facts, corner: Corner) -> SwitchFacts:
     return found
 
 
-def _budget(design, facts, every, cx_added_f, s3_width, s3_length, residual_v) -> dict:
-    """Range budget in fF of dC, each share at its worst corner."""
+def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, residual_v) -> dict:
+    """Range budget in fF of dC, each share at its worst corner.
+
+    S3 pulls X down when it opens, and S_V, equal to S3, pulls the held reference VREF down on C_H, which
+    the capfe_switch cell makes equal to C_X. Seen from X with 500 fF added, the S_V charge counts
+    C_X / C_H times, so the window is wider on that side.
+    """
     mismatch = SIGMA * math.sqrt(2) * mim_sigma_ff(design.cr, facts.a_mim)
 
     s3 = {}
+    sv = {}
     ktc = {}
     for corner in every:
         charge = s3_charge(s3_width, s3_length, _switch(facts, corner), corner.vdd, cx_added_f)
         s3[corner.name] = -charge / corner.vdd * 1e15
+        sv[corner.name] = -charge * cx_added_f / hold_f / corner.vdd * 1e15
         ktc[corner.name] = (
             SIGMA * thesis.ktc_charge(cx_added_f, thesis.kelvin(corner.temp)) / corner.vdd * 1e15
             + SIGMA * residual_v * cx_added_f / corner.vdd * 1e15
         )
     s3_corner, s3_ff = worst(s3)
+    sv_corner, sv_ff = worst(sv)
     ktc_corner, symmetric = worst(ktc)
-    window = 2 * s3_ff + 2 * symmetric
+    window = 2 * s3_ff + 2 * sv_ff + 2 * symmetric
 
     fixed = 2 * design.range_ff + 2 * mismatch + window
     span = fixed / (BCS_MARGIN - QUANTISATION_LSB / CODES)
@@ -333,6 +346,9 @@ def _budget(design, facts, every, cx_added_f, s3_width, s3_length, residual_v) -
                 "ff": window,
                 "s3_ff": 2 * s3_ff,
                 "s3_corner": s3_corner,
+                "sv_ff": 2 * sv_ff,
+                "sv_corner": sv_corner,
+                "hold_ff": hold_f * 1e15,
                 "symmetric_ff": symmetric,
                 "symmetric_corner": ktc_corner,
                 "one_side_ff": 2 * s3_ff + symmetric,
@@ -368,6 +384,7 @@ def report_text(sizing: dict) -> str:
         f"  dC range               {shares['dc_range']['ff']:8.4f}  {shares['dc_range']['corner']}",
         f"  Cr - Cs mismatch       {shares['mismatch']['ff']:8.4f}  {shares['mismatch']['corner']}",
         f"  S3 charge, twice       {window['s3_ff']:8.4f}  worst at {window['s3_corner']}",
+        f"  S_V charge, twice      {window['sv_ff']:8.4f}  worst at {window['sv_corner']}, seen at X through C_X / C_H ({window['hold_ff']:.1f} fF)",
         f"  kT/C and residual      {2 * window['symmetric_ff']:8.4f}  3 sigma, both signs, worst at {window['symmetric_corner']}",
         f"  quantisation           {shares['quantisation']['ff']:8.4f}  {shares['quantisation']['lsb']} LSB",
         f"  MIM corner margin      {shares['bcs_margin']['ff']:8.4f}  span divided by {shares['bcs_margin']['divisor']}",
@@ -382,7 +399,7 @@ def report_text(sizing: dict) -> str:
         f"S3 W/L {s3['w_um']}/{s3['l_um']} um: settling at {s3['settling_corner']}, {s3['on_resistance_kohm']:.2f} kohm, "
         f"tau {s3['time_constant_ns']:.2f} ns, {s3['time_constants_needed']:.1f} tau in {s3['allowed_ns']:.0f} ns "
         f"(needs W/L {s3['needed_w_over_l']:.3f})",
-        f"  worst charge {s3['worst_charge_fc']:.3f} fC at {s3['worst_charge_corner']} (equation 4.1, whole channel), "
+        f"  worst charge {s3['worst_charge_fc']:.3f} fC at {s3['worst_charge_corner']} (equation 4.1, whole triode channel, all of it on X), "
         f"bound W {s3['bound_w_um']} um (W/L {s3['bound_w_over_l']:.2f})",
         "",
         f"Preamplifier {comparator['preamp_current_ua']:.0f} uA: pair W/L {comparator['pair_w_um']}/{comparator['pair_l_um']} um "

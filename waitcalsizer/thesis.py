@@ -106,11 +106,13 @@ def switch_injection(
     lateral_diffusion_m=0.0,
     channel_share=1.0,
     channel="n",
+    channel_factor=2.0 / 3.0,
 ) -> Injection:
     """Charge that a MOS switch leaves on its node when it opens, equation 4.1 of section 4.2.
 
     gate_source_v and threshold_v are magnitudes. channel_share is the part of the channel charge
     that reaches the node: 1 is the thesis's worst case, 0.5 the even split of a fast gate edge.
+    channel_factor is the thesis's 2/3 unless a caller states otherwise.
     The overlap charge of the node side reaches the node in full. An NMOS removes electrons from
     the node, so charge_c and step_v are negative, and a PMOS gives the same magnitude with a
     positive sign.
@@ -136,8 +138,11 @@ def switch_injection(
         raise ThesisInputError(f"gate_source_v {drive!r} is not above threshold_v {threshold!r}, the switch is not on")
 
     # The 2/3 is the thesis's own factor. A switch held at zero drain-source voltage carries the
-    # full W L Cox (Vgs - VT), so this is 1.5 times lower than that bound.
-    channel_charge = (2.0 / 3.0) * width * effective_length * (drive - threshold) * cox
+    # full W L Cox (Vgs - VT), so the thesis's figure is 1.5 times lower than that bound.
+    factor = _positive("channel_factor", channel_factor)
+    if factor > 1.0:
+        raise ThesisInputError(f"channel_factor must be at most 1, got {channel_factor!r}")
+    channel_charge = factor * width * effective_length * (drive - threshold) * cox
     overlap_charge = overlap * width * drive
     magnitude = share * channel_charge + overlap_charge
 

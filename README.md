@@ -9,9 +9,9 @@ A design is described by a short input file in designs/ (Cr, Cs, the dC range, t
 On a fresh machine with the tools listed below, from the repository's root:
 
     make          # sizes and draws designs/capfe90.toml into build/capfe90/
-    make test     # runs the tests
+    make test     # sizes and draws both designs, then runs the tests
 
-`make` creates the Python environment in .venv on its first run.
+`make` creates the Python environment in .venv on its first run. Both commands run ngspice on the kit's models first, for the gm/ID tables (build/gmid) and the facts of the S3 switch (build/switch), which the sizing reads.
 
 ## Tools the project needs
 
@@ -35,14 +35,17 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | `make schematics` | refreshes the committed schematics in xschem/NAME/ from the build |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on both configurations |
+| `make gmid`, `make switch` | the device data that the sizing reads |
+| `make ktc`, `make mismatch`, `make injection`, `make switch-benches` | studies outside CI: the kT/C study, the Monte Carlo check of the Pelgrom terms, S3's charge against equation 4.1, and the benches of capfe_switch |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| waitcalsizer/ | the package: inputs, sizing, schematic writer and templates, layout primitives and generators, own checks |
+| waitcalsizer/ | the package: inputs, device data, sizing, the thesis's bookkeeping, schematic writer and templates, layout primitives and generators, own checks, benches |
+| benches/ | ngspice deck templates of the device data, the studies and the cell benches |
 | designs/ | input files capfe90.toml and capfe26.toml |
 | xschem/ | generated schematics, committed, one folder per design |
 | signoff/ | the signoff configurations, the locked limits copies and the pending list |
-| doc/ | design notes and the table of review findings |
+| doc/ | design notes, the sizing report of capfe90 and the table of review findings |
 | tests/ | cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches of planted faults) |
