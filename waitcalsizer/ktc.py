@@ -1,38 +1,16 @@
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 from typing import NamedTuple
 
-import jinja2
-
 from waitcalsizer import kit, thesis
+from waitcalsizer.ngspice import RunError, parse_results, render, run_deck  # parse_results re-exported
 
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches" / "ktc"
 
 NOISE_TOLERANCE = 0.02
 TRANSIENT_TOLERANCE = 0.15
-
-# Catches a hung ngspice only. The length of every run is set by its sample count.
-HANG_GUARD_S = 600
-
-RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-FAULT_LINE = re.compile(r"\berror\b|failed|no such|not a valid|ignored|too small|singular|abort", re.IGNORECASE)
-
-
-class RunError(RuntimeError):
-    pass
-
-
-class Run(NamedTuple):
-    values: dict
-    seconds: float
-    folder: Path
 
 
 class Study(NamedTuple):
@@ -54,95 +32,17 @@ class Study(NamedTuple):
 
 # RESULTS
 
-def parse_results(text: str, names) -> dict[str, float]:
-    """Values of the `name = number` lines for every name asked for, each printed exactly once."""
-    found: dict[str, list[str]] = {name: [] for name in names}
-    for line in text.splitlines():
-        match = RESULT_LINE.match(line)
-        if match and match.group(1) in found:
-            found[match.group(1)].append(match.group(2).strip())
-
-    values = {}
-    for name, texts in found.items():
-        if not texts:
-            raise RunError(f"result {name} is missing from the ngspice output")
-        if len(texts) > 1:
-            raise RunError(f"result {name} is printed {len(texts)} times")
-        try:
-            value = float(texts[0])
-        except ValueError:
-            raise RunError(f"result {name} is not a number: {texts[0]!r}") from None
-        if not math.isfinite(value):
-            raise RunError(f"result {name} is not finite: {texts[0]!r}")
-        values[name] = value
-    return values
-
-
 def relative_error(measured: float, expected: float) -> float:
     if not expected > 0.0 or not math.isfinite(measured):
         raise RunError(f"cannot compare {measured!r} with {expected!r}")
     return measured / expected - 1.0
 
 
-# NGSPICE
-
-def render(template: str, **values) -> str:
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(BENCH_DIR), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
-    )
-    return environment.get_template(template).render(**values)
-
-
-def run_deck(deck: str, folder: Path, names, ngspice: str = "ngspice") -> Run:
-    program = shutil.which(ngspice)
-    if program is None:
-        raise RunError(f"{ngspice} is not found on PATH")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("ngspice.log", "ngspice.err"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "deck.cir").write_text(deck)
-    shutil.copyfile(kit.spiceinit(), folder / ".spiceinit")
-
-    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root().parent), PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
-    start = time.perf_counter()
-    try:
-        process = subprocess.run(
-            [program, "-b", "deck.cir"],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=HANG_GUARD_S,
-        )
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice in {folder} did not end within {HANG_GUARD_S} s") from None
-    seconds = time.perf_counter() - start
-    (folder / "ngspice.log").write_text(process.stdout)
-    (folder / "ngspice.err").write_text(process.stderr)
-
-    if process.returncode != 0:
-        output = _first_lines(process.stderr or process.stdout)
-        raise RunError(f"ngspice in {folder} exited with {process.returncode}: {output}")
-    if process.stderr.strip():
-        raise RunError(f"ngspice in {folder} wrote to stderr: {_first_lines(process.stderr)}")
-    faults = [line.strip() for line in process.stdout.splitlines() if FAULT_LINE.search(line)]
-    if faults:
-        raise RunError(f"ngspice in {folder} reported: {'; '.join(faults[:3])}")
-    return Run(parse_results(process.stdout, names), seconds, folder)
-
-
-def _first_lines(text: str, count: int = 3) -> str:
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return "; ".join(lines[:count]) or "(no output)"
-
+# STUDIES
 
 def _number(value: float) -> str:
     return f"{value:.9g}"
 
-
-# STUDIES
 
 def _check_circuit(capacitance_f, resistance_ohm, temperature_k) -> float:
     expected = thesis.ktc_voltage(capacitance_f, temperature_k)
@@ -158,6 +58,7 @@ def noise_study(folder, capacitance_f=1e-12, resistance_ohm=1e3, temperature_k=3
     expected = _check_circuit(capacitance_f, resistance_ohm, temperature_k)
     pole_hz = 1.0 / (2.0 * math.pi * resistance_ohm * capacitance_f)
     deck = render(
+        BENCH_DIR,
         "noise.cir",
         resistance_ohm=_number(resistance_ohm),
         capacitance_f=_number(capacitance_f),
@@ -199,6 +100,7 @@ def transient_study(
     step = tau / steps_per_rc
     sigma = expected * math.sqrt(2.0 * tau / step)
     deck = render(
+        BENCH_DIR,
         "transient.cir",
         generator=generator,
         seed=seed,

@@ -1,7 +1,7 @@
 """Sizing of capfe from a design input and device facts of the kit, following the plan's sizing section."""
 
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 
 from waitcalsizer import caps, thesis
 from waitcalsizer.switch import SwitchFacts

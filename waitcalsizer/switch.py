@@ -7,11 +7,10 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-import jinja2
 from scipy import constants
 
 from waitcalsizer import kit, thesis
-from waitcalsizer.ktc import RunError, run_deck
+from waitcalsizer.ngspice import NUMBER, RunError, render, run_deck
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH_DIR = REPOSITORY / "benches" / "switch"
@@ -39,7 +38,6 @@ SETTLED_SHARE = 0.01  # drift of X after the step allowed as a share of the step
 RATIO_LOW = 0.6
 RATIO_HIGH = 1.6
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FACT_FIELDS = ("threshold_v", "cox_f_per_m2", "overlap_f_per_m", "junction_f_per_m", "resistance_ohm_sq")
 CORNER_FIELDS = ("process", "vdd_v", "temperature_c", *FACT_FIELDS)
 
@@ -117,19 +115,13 @@ def min_length_um() -> float:
 
 # DECKS
 
-def render(template: str, **values) -> str:
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(BENCH_DIR), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
-    )
-    return environment.get_template(template).render(**values)
-
-
 def _number(value: float) -> str:
     return f"{value:.9g}"
 
 
 def facts_deck(setting: Corner, width_um: float, length_um: float) -> str:
     return render(
+        BENCH_DIR,
         "facts.cir",
         corner=setting.name,
         process=setting.process,
@@ -145,6 +137,7 @@ def facts_deck(setting: Corner, width_um: float, length_um: float) -> str:
 def injection_deck(setting: Corner, width_um: float, length_um: float, node_f: float) -> str:
     after = EDGE_DELAY_S + EDGE_FALL_S + SETTLE_S
     return render(
+        BENCH_DIR,
         "injection.cir",
         corner=setting.name,
         process=setting.process,

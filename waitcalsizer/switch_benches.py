@@ -9,12 +9,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-import jinja2
 import numpy as np
 from scipy.optimize import brentq
 
 from waitcalsizer import devices, kit, schematic, switch, switch_cell, thesis
-from waitcalsizer.ktc import RunError, run_deck
+from waitcalsizer.ngspice import NUMBER, RunError, render, run_deck
 from waitcalsizer.sizing import SizingError, worst
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -71,7 +70,6 @@ SETTLE_MAX_STEP_S = 0.2e-9
 SETTLE_TOLERANCE = 0.25
 START_TOLERANCE_V = 1e-3
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NOISE_LINE = re.compile(r"^onoise_total(?:_(\S+))?\s*=\s*(\S+)\s*$")
 
@@ -198,7 +196,7 @@ class Cell:
 
 
 def si_value(text: str) -> float:
-    match = re.fullmatch(rf"({NUMBER.pattern})(meg|[fpnumkg])?", text.strip().lower())
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?", text.strip().lower())
     if match is None:
         raise BenchError(f"value {text!r} is not a number")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
@@ -293,13 +291,6 @@ def build_cell(sizing: dict, folder) -> Cell:
 
 # DECKS
 
-def render(template: str, **values) -> str:
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(BENCH_DIR), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
-    )
-    return environment.get_template(template).render(**values)
-
-
 def _number(value: float) -> str:
     return f"{value:.9g}"
 
@@ -324,6 +315,7 @@ def _hold(cell: Cell) -> dict:
 
 def vcm_deck(cell: Cell, setting: BenchCorner, sizing: dict) -> str:
     return render(
+        BENCH_DIR,
         "vcm.cir.j2",
         **_common(cell, setting, sizing),
         **_hold(cell),
@@ -348,6 +340,7 @@ def settling_stop_s(sizing: dict) -> float:
 
 def settling_deck(cell: Cell, setting: BenchCorner, sizing: dict, offset_v: float) -> str:
     return render(
+        BENCH_DIR,
         "settling.cir.j2",
         **_common(cell, setting, sizing),
         cx=_number(sizing_number(sizing, "capacitance", "cx_added_ff") * 1e-15),
@@ -362,6 +355,7 @@ def settling_deck(cell: Cell, setting: BenchCorner, sizing: dict, offset_v: floa
 
 def injection_deck(cell: Cell, setting: BenchCorner, sizing: dict) -> str:
     return render(
+        BENCH_DIR,
         "injection.cir.j2",
         **_common(cell, setting, sizing),
         **_hold(cell),
@@ -376,15 +370,12 @@ def injection_deck(cell: Cell, setting: BenchCorner, sizing: dict) -> str:
 
 
 def run(cell: Cell, deck: str, folder, names) -> tuple[dict, str, float]:
-    """Runs one deck beside a copy of the cell and names the deck in any failure."""
+    """Runs one deck beside a copy of the cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{CELL}.spice").write_text(cell.text)
-    try:
-        result = run_deck(deck, folder, names)
-    except RunError as error:
-        raise RunError(f"{folder / 'deck.cir'}: {error}") from None
-    return result.values, (folder / "ngspice.log").read_text(), result.seconds
+    result = run_deck(deck, folder, names)
+    return result.values, result.output, result.seconds
 
 
 # NOISE
@@ -407,7 +398,7 @@ def split_noise(text: str, source: str = "ngspice output") -> NoiseSplit:
         if not line.startswith("onoise_total"):
             continue
         match = NOISE_LINE.match(line.strip())
-        if match is None or not NUMBER.fullmatch(match.group(2)):
+        if match is None or not re.fullmatch(NUMBER, match.group(2)):
             raise RunError(f"{source}: unparsed noise line {line.strip()!r}")
         value = float(match.group(2))
         if not math.isfinite(value) or value < 0:

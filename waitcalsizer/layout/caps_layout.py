@@ -1,11 +1,11 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from waitcalsizer import kit
 from waitcalsizer.caps import DUMMY, GROUPS, NETS, CapsPlan, PlacementError
 from waitcalsizer.layout import mim
+from waitcalsizer.layout.canvas import Canvas, via4_to_mim, write_gds
 from waitcalsizer.layout.mim import snap
 
 TOP_CELL = "capfe_caps"
@@ -65,11 +65,6 @@ def _track_pitch() -> float:
     return max(_wire() + kit.rule("Mn_b"), _via() + kit.rule("Vn_b"))
 
 
-def _via4_to_mim() -> float:
-    # Magic's tech keeps a Via4 this far from a MIM (its MIM.i), which the kit's KLayout decks do not check.
-    return kit.rule("Mim_c") + kit.rule("Mn_b")
-
-
 def floorplan(plan: CapsPlan) -> Floorplan:
     side = plan.unit_side
     mim.check_size(side, side)
@@ -83,7 +78,7 @@ def floorplan(plan: CapsPlan) -> Floorplan:
         (side + plate.width()) / 2 + kit.rule("Mim_e"),
     )
     # gap under a row: the cuts of every slot, clear of the MIMs above and below, then the tab end and the plate below
-    gap = _via4_to_mim() + (len(SLOTS) - 1) * _track_pitch() + _via()
+    gap = via4_to_mim() + (len(SLOTS) - 1) * _track_pitch() + _via()
     gap += kit.rule("Mn_c1") + kit.rule("Mn_b") + enclosure
     pitch_y = max(side + gap, plate.height() + kit.rule("TM1_b"), side + 2 * enclosure + metal_space)
     rows, columns = len(plan.grid), len(plan.grid[0])
@@ -158,23 +153,12 @@ def _ground_links(plan: CapsPlan) -> list[tuple[tuple[int, int], tuple[int, int]
 
 # DRAWING
 
-class _Canvas:
-    def __init__(self, layout: db.Layout, cell: db.Cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer: str, box: db.DBox) -> None:
-        self.cell.shapes(self.layout.layer(*kit.layer(layer))).insert(box)
-
-    def label(self, layer: str, text: str, x: float, y: float) -> None:
-        self.cell.shapes(self.layout.layer(*kit.layer(f"{layer}.text"))).insert(db.DText(text, db.DTrans(x, y)))
-
-
-def _join(canvas: _Canvas, plan: Floorplan, first, second) -> None:
+def _join(canvas: Canvas, plan: Floorplan, first, second) -> None:
     """TopMetal1 strap between the plates of two neighbouring cells."""
     canvas.box("TopMetal1", plan.plate_at(*first) + plan.plate_at(*second))
 
 
-def _merge_bottoms(canvas: _Canvas, plan: Floorplan, first, second) -> None:
+def _merge_bottoms(canvas: Canvas, plan: Floorplan, first, second) -> None:
     first_box, second_box = plan.bottom_at(*first), plan.bottom_at(*second)
     joined = first_box + second_box
     if first[1] == second[1]:
@@ -195,7 +179,7 @@ def _ground_via_x() -> float:
 def _slot_y(plan: Floorplan, row: int, slot: int) -> float:
     """Centre of a bottom-plate track in the gap under ROW."""
     _, y = plan.origin(0, row)
-    return snap(y - _via4_to_mim() - slot * _track_pitch() - _via() / 2, up=False)
+    return snap(y - via4_to_mim() - slot * _track_pitch() - _via() / 2, up=False)
 
 
 def _square(x: float, y: float, size: float) -> db.DBox:
@@ -203,7 +187,7 @@ def _square(x: float, y: float, size: float) -> db.DBox:
     return db.DBox(left, bottom, snap(left + size), snap(bottom + size))
 
 
-def _bottom_routes(canvas: _Canvas, plan: CapsPlan, frame: Floorplan) -> None:
+def _bottom_routes(canvas: Canvas, plan: CapsPlan, frame: Floorplan) -> None:
     rows, columns = frame.rows, frame.columns
     via, wire, endcap = _via(), _wire(), kit.rule("Mn_c1")
     tab = via + 2 * endcap
@@ -256,7 +240,7 @@ def _bottom_routes(canvas: _Canvas, plan: CapsPlan, frame: Floorplan) -> None:
     for index, net in enumerate(SPINES):
         x = spines[index]
         if x in reach and net not in labelled and net != GROUND:
-            canvas.label("Metal3", net, x, snap(bottom + wire / 2))
+            canvas.label("Metal3", net, db.DPoint(x, bottom + wire / 2))
             labelled.add(net)
 
 
@@ -264,7 +248,7 @@ def draw(plan: CapsPlan, layout: db.Layout) -> db.Cell:
     _check_grid(plan)
     frame = floorplan(plan)
     top = layout.create_cell(TOP_CELL)
-    canvas = _Canvas(layout, top)
+    canvas = Canvas(layout, top)
     landing = mim.landing()
 
     # units
@@ -291,7 +275,7 @@ def draw(plan: CapsPlan, layout: db.Layout) -> db.Cell:
         lowest = y if lowest is None else min(lowest, y)
         highest = y if highest is None else max(highest, y)
     canvas.box("TopMetal2", db.DBox(spine_x - half, lowest - half, spine_x + half, highest + half))
-    canvas.label("TopMetal2", TOP_NET, spine_x, snap((lowest + highest) / 2))
+    canvas.label("TopMetal2", TOP_NET, db.DPoint(spine_x, (lowest + highest) / 2))
 
     # inner dummies
     for dummy, towards in _ground_links(plan):
@@ -300,15 +284,9 @@ def draw(plan: CapsPlan, layout: db.Layout) -> db.Cell:
 
     _bottom_routes(canvas, plan, frame)
 
-    ground = frame.plate_at(0, 0).center()
-    canvas.label("TopMetal1", GROUND, snap(ground.x), snap(ground.y))
+    canvas.label("TopMetal1", GROUND, frame.plate_at(0, 0).center())
     return top
 
 
 def write(plan: CapsPlan, gds_path) -> None:
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(plan, layout)
-    path = Path(gds_path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+    write_gds(lambda layout: draw(plan, layout), gds_path)

@@ -1,11 +1,11 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from waitcalsizer import kit
 from waitcalsizer.layout import mim, mos
+from waitcalsizer.layout.canvas import Canvas, via4_to_mim, write_gds
 from waitcalsizer.layout.guard import guard_ring, least_gap
 from waitcalsizer.layout.mim import snap
 from waitcalsizer.switch_cell import TOP_CELL, Device, SwitchSizes
@@ -58,24 +58,9 @@ def _wide_space() -> float:
     return max(kit.rule("Mn_b"), kit.rule("Mn_e"))
 
 
-def _via4_to_mim() -> float:
-    # Magic's tech keeps a Via4 this far from a MIM, which the kit's KLayout deck does not check.
-    return kit.rule("Mim_c") + kit.rule("Mn_b")
-
-
 # DRAWING
 
-class _Canvas:
-    def __init__(self, layout: db.Layout, cell: db.Cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer: str, box: db.DBox) -> None:
-        self.cell.shapes(self.layout.layer(*kit.layer(layer))).insert(box)
-
-    def label(self, layer: str, text: str, point: db.DPoint) -> None:
-        index = self.layout.layer(*kit.layer(f"{layer}.text"))
-        self.cell.shapes(index).insert(db.DText(text, db.DTrans(snap(point.x), snap(point.y))))
-
+class _Canvas(Canvas):
     def square(self, layer: str, x: float, y: float, side: float) -> None:
         half = snap(side / 2, up=True)
         self.box(layer, db.DBox(x - half, y - half, x + half, y + half))
@@ -280,7 +265,7 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     rail_y = snap(bottom_rail.center().y)
     stack_x = snap(nmos["NV"].point("G").x + 2 * pitch)
     mim_x = snap(vref.x + island_side / 2 + _wide_space() + kit.rule("Mim_c"), up=True)
-    mim_y = snap(rail_y + _cut("Via4") / 2 + _via4_to_mim(), up=True)
+    mim_y = snap(rail_y + _cut("Via4") / 2 + via4_to_mim(), up=True)
     unit = mim.unit(layout, side, side)
     top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(mim_x, mim_y)))
     plate = mim.top_plate(side, side).moved(db.DVector(mim_x, mim_y))
@@ -311,9 +296,4 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
 
 
 def write(sizes: SwitchSizes, gds_path) -> None:
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(sizes, layout)
-    path = Path(gds_path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+    write_gds(lambda layout: draw(sizes, layout), gds_path)
