@@ -4,8 +4,8 @@ import math
 from dataclasses import dataclass, field
 
 from waitcalsizer import caps, thesis
-from waitcalsizer.switch import SwitchFacts
 from waitcalsizer.inputs import Design
+from waitcalsizer.switch import SwitchFacts
 
 CODES = 1024
 ADDED_CP_FF = 500.0
