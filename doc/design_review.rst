@@ -54,7 +54,7 @@ First review
      - The CI budget did not fit 2 cores.
      - serious
      - Spec faults run on the three corner rows only, RC extraction only while one extraction takes at most 3 minutes, and a make target that times one measure run and one extraction.
-     - Not built yet: the timing target. The signoff times of capfe_caps are in the closing notes of the session that built it.
+     - Not built yet: the timing target, which needs the measure bench and the whole capfe. With capfe_caps and capfe_switch only, a whole .ci/run from a fresh clone took 1 min 38 s on this machine's 8 cores and 1 min 58 s held to 2 cores with taskset; the RC extraction of each cell took 1 to 5 s.
 
 Second review
 -------------
