@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -506,3 +507,13 @@ def test_s3_charge_at_tt(injection_at_tt):
 )
 def test_s_v_charge_at_tt(injection_at_tt):
     assert injection_at_tt["injection.tt.vref_charge_fc"].passed
+
+
+def test_build_cell_refuses_a_missing_or_stale_build(tmp_path):
+    sizing = switch_benches.load_sizing(SIZING)
+    with pytest.raises(switch_benches.BenchError, match="is missing, run make draw"):
+        switch_benches.build_cell(sizing, tmp_path / "cell", build=tmp_path / "empty")
+    wider = json.loads(json.dumps(sizing))
+    wider["s3"]["w_um"] = sizing["s3"]["w_um"] + 0.1
+    with pytest.raises(switch_benches.BenchError, match="drawn from another sizing"):
+        switch_benches.build_cell(wider, tmp_path / "cell")

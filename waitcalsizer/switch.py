@@ -119,19 +119,21 @@ def _number(value: float) -> str:
     return f"{value:.9g}"
 
 
+def _device_values(setting: Corner, width_um: float, length_um: float) -> dict:
+    """What both decks take of the corner and the device."""
+    return {
+        "corner": setting.name,
+        "process": setting.process,
+        "vdd": _number(setting.vdd_v),
+        "channel": _number(setting.vdd_v / 2.0),
+        "temperature": _number(setting.temperature_c),
+        "width": _number(width_um),
+        "length": _number(length_um),
+    }
+
+
 def facts_deck(setting: Corner, width_um: float, length_um: float) -> str:
-    return render(
-        BENCH_DIR,
-        "facts.cir",
-        corner=setting.name,
-        process=setting.process,
-        vdd=_number(setting.vdd_v),
-        channel=_number(setting.vdd_v / 2.0),
-        temperature=_number(setting.temperature_c),
-        width=_number(width_um),
-        length=_number(length_um),
-        quantities=OP_QUANTITIES,
-    )
+    return render(BENCH_DIR, "facts.cir", **_device_values(setting, width_um, length_um), quantities=OP_QUANTITIES)
 
 
 def injection_deck(setting: Corner, width_um: float, length_um: float, node_f: float) -> str:
@@ -139,13 +141,7 @@ def injection_deck(setting: Corner, width_um: float, length_um: float, node_f: f
     return render(
         BENCH_DIR,
         "injection.cir",
-        corner=setting.name,
-        process=setting.process,
-        vdd=_number(setting.vdd_v),
-        channel=_number(setting.vdd_v / 2.0),
-        temperature=_number(setting.temperature_c),
-        width=_number(width_um),
-        length=_number(length_um),
+        **_device_values(setting, width_um, length_um),
         cx=_number(node_f),
         delay=_number(EDGE_DELAY_S),
         fall=_number(EDGE_FALL_S),

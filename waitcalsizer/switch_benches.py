@@ -12,7 +12,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import brentq
 
-from waitcalsizer import devices, kit, schematic, switch, switch_cell, thesis
+from waitcalsizer import devices, kit, switch, switch_cell, thesis
 from waitcalsizer.ngspice import NUMBER, RunError, render, run_deck
 from waitcalsizer.sizing import SizingError, worst
 
@@ -271,19 +271,25 @@ def _element(line: str) -> tuple[Element, str]:
     return element, " ".join([call, *tokens[1:]])
 
 
-def build_cell(sizing: dict, folder) -> Cell:
+def build_cell(sizing: dict, folder, build=REPOSITORY / "build") -> Cell:
+    """The cell as make drew it for this sizing: its netlist from BUILD/NAME/spice, turned into a simulation cell.
+
+    The schematic that this sizing gives must equal the one make wrote beside that netlist, so a stale build fails.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
         sizes = switch_cell.sizes_from(sizing)
     except switch_cell.SwitchSizeError as error:
         raise BenchError(f"switch_cell.sizes_from: {error}") from None
-    path = folder / f"{CELL}.sch"
-    path.write_text(switch_cell.schematic(sizes))
-    try:
-        spice = schematic.netlist(path, folder / "spice")
-    except schematic.NetlistError as error:
-        raise BenchError(str(error)) from None
+    design = Path(build) / str(sizing.get("design", ""))
+    drawn = design / "xschem" / f"{CELL}.sch"
+    spice = design / "spice" / f"{CELL}.spice"
+    for path in (drawn, spice):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing, run make draw first")
+    if drawn.read_text() != switch_cell.schematic(sizes):
+        raise BenchError(f"{drawn} was drawn from another sizing, run make draw again")
     cell = simulation_cell(spice.read_text())
     (folder / f"{CELL}.sim.spice").write_text(cell.text)
     return cell

@@ -19,7 +19,7 @@ The schematic is written by `waitcalsizer.switch_cell` from the sizing, and xsch
 
 ## Testbenches
 
-Every figure below comes from `python -m waitcalsizer.switch_benches all --sizing build/capfe90/sizing.json --out build/switch_benches`, run on this machine on the sizing of capfe90. The command writes the schematic, netlists it with xschem and includes the netlist's `capfe_switch` subcircuit in plain ngspice decks (benches/capfe_switch/). xschem's LVS netlist names the kit devices M and C, so the command puts X in front of each instance before ngspice reads it. The port order is taken from the netlist's .subckt line. Each run has its own folder under build/switch_benches/ with the kit's .spiceinit and runs on one thread, two runs at a time. The whole command takes 8 to 11 s of wall time.
+Every figure below comes from `python -m waitcalsizer.switch_benches all --sizing build/capfe90/sizing.json --out build/switch_benches`, run on this machine on the sizing of capfe90. The command reads the netlist that `make draw` wrote (build/capfe90/spice/capfe_switch.spice), fails if the schematic beside it was drawn from another sizing, and includes its `capfe_switch` subcircuit in plain ngspice decks (benches/capfe_switch/). xschem's LVS netlist names the kit devices M and C, so the command puts X in front of each instance before ngspice reads it. The port order is taken from the netlist's .subckt line. Each run has its own folder under build/switch_benches/ with the kit's .spiceinit and runs on one thread, two runs at a time. The whole command takes 8 to 11 s of wall time.
 
 The preamplifier and the DAC are not built yet, so the benches use ideal stand-ins:
 
