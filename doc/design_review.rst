@@ -34,7 +34,7 @@ First review
      - The residual-charge formula had the wrong sign, units and factor for merged readings.
      - serious
      - dC = (R+ - R-)/2 and q/VDD = (R+ + R-)/2, both in fF.
-     - The pair arithmetic with a worked case of each sign of q and in both orders (tests/test_thesis.py::test_pair_with_positive_charge, test_pair_with_negative_charge, test_pair_in_both_orders). Not built yet: the pair bench that uses it.
+     - The pair arithmetic with a worked case of each sign of q and in both orders (tests/test_thesis.py::test_pair_with_positive_charge, test_pair_with_negative_charge, test_pair_in_both_orders), and the closed forms of the merged reading, the pair and the trim set against a sympy derivation from charge conservation on X, with equation A.1 and every sequence of table A.1 (tests/test_derivation.py). Not built yet: the dual sequence and the pair bench that uses it (signoff/pending, capfe:sequence:pair).
    * - 5
      - The range budget started at mid code with typical values, so a 4 % difference with 500 fF added could end at code 0 or 1023 and read 0.5 fF wrong without a flag.
      - serious

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+from collections import Counter
 
 import klayout.db as db
 import pytest
@@ -10,7 +11,7 @@ from waitcalsizer import kit
 from waitcalsizer.caps import DUMMY, NETS
 from waitcalsizer.checks import arrays
 
-from conftest import ESTIMATES, ROOT
+from conftest import DESIGNS, ROOT, built_file, built_sizing
 
 FAULTS = ROOT / "tests" / "faults"
 PITCH = (4.0, 5.0)  # um
@@ -216,6 +217,25 @@ def test_units_off_a_regular_grid_fail(tmp_path):
     assert arrays.OFF_GRID in lines[-1]
 
 
+@pytest.mark.parametrize("axis", ["column", "row"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, passes", [(0.019, True), (0.021, False)])
+def test_unit_displaced_near_the_grid_tolerance(tmp_path, axis, sign, share, passes):
+    # a fractional column or row in draw() moves the unit off its grid point
+    assert arrays.GRID_TOLERANCE == 0.02
+    units = array(7, 5, {})
+    moved = (3 + sign * share, 2) if axis == "column" else (3, 2 + sign * share)
+    units[moved] = units.pop((3, 2))
+    draw(tmp_path / "a.gds", units)
+    code, lines = run(tmp_path / "a.gds")
+    if passes:
+        assert code == 0, "\n".join(lines)
+        assert lines[-1] == "array check PASS"
+    else:
+        assert code == 1, "\n".join(lines)
+        assert lines[-1] == f"array check FAIL: {arrays.OFF_GRID}"
+
+
 def test_missing_file_fails(tmp_path):
     code, lines = run(tmp_path / "none.gds")
     assert code == 2
@@ -252,12 +272,38 @@ def test_command_line(tmp_path):
     assert result.stdout.splitlines()[-1].startswith("array check FAIL")
 
 
+# ARRAYS THAT MAKE DREW
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_array_check_passes_on_the_built_layout(name):
+    path = built_file(name, "capfe_caps.gds")
+    code, lines = run(path, "capfe_caps")
+    assert code == 0, "\n".join(lines)
+    assert lines[-1] == "array check PASS"
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_built_layout_has_the_counts_of_the_sizing(name):
+    counts = built_sizing(name)["caps"]["counts"]
+    units = arrays.read_units(built_file(name, "capfe_caps.gds"), "capfe_caps")
+    drawn = Counter(unit.group for unit in units if unit.group != DUMMY)
+    assert dict(drawn) == counts
+
+
 # PLANTED FAULTS
 
-@pytest.mark.parametrize("patch, reason", [("caps_no_ring.patch", arrays.RING), ("caps_centroid.patch", arrays.CENTROID)])
-def test_planted_fault_fails_the_array_check(tmp_path, patch, reason):
+@pytest.mark.parametrize("name", DESIGNS)
+@pytest.mark.parametrize(
+    "patch, reason",
+    [
+        pytest.param("caps_no_ring.patch", arrays.RING, id="no_ring"),
+        pytest.param("caps_centroid.patch", arrays.CENTROID, id="centroid"),
+    ],
+)
+def test_planted_fault_fails_the_array_check(tmp_path, name, patch, reason):
     if shutil.which("patch") is None:
         pytest.fail("patch is not on PATH")
+    cc_ff = built_sizing(name)["capacitance"]["cc_ff"]
     copy = tmp_path / "repository"
     shutil.copytree(ROOT / "waitcalsizer", copy / "waitcalsizer", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "designs", copy / "designs")
@@ -266,22 +312,23 @@ def test_planted_fault_fails_the_array_check(tmp_path, patch, reason):
     )
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
-    cc_ff, units_cr = ESTIMATES["capfe90"]
+    # plan as waitcalsizer size does
+    layout = f"build/{name}/capfe_caps.gds"
     script = (
         "import sys, waitcalsizer\n"
         "from pathlib import Path\n"
         "from waitcalsizer import caps, inputs\n"
         "from waitcalsizer.layout import caps_layout\n"
         "assert Path(waitcalsizer.__file__).resolve().is_relative_to(Path.cwd().resolve()), waitcalsizer.__file__\n"
-        f"plan = caps.plan(inputs.load('designs/capfe90.toml'), {cc_ff}, {units_cr})\n"
-        "caps_layout.write(plan, 'build/capfe90/capfe_caps.gds')\n"
+        f"plan = caps.choose(inputs.load('designs/{name}.toml'), {cc_ff!r})\n"
+        f"caps_layout.write(plan, '{layout}')\n"
     )
     environment = dict(os.environ, PYTHONPATH=str(copy))
     drawn = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, env=environment, timeout=300)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
 
     checked = subprocess.run(
-        [sys.executable, "-m", "waitcalsizer.checks.arrays", "build/capfe90/capfe_caps.gds", "--cell", "capfe_caps"],
+        [sys.executable, "-m", "waitcalsizer.checks.arrays", layout, "--cell", "capfe_caps"],
         cwd=copy, capture_output=True, text=True, env=environment, timeout=300,
     )
     assert checked.returncode == 1, checked.stdout + checked.stderr

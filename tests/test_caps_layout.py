@@ -1,4 +1,5 @@
 import dataclasses
+import shutil
 
 import klayout.db as db
 import pytest
@@ -8,7 +9,8 @@ from waitcalsizer.caps import DUMMY, NETS
 from waitcalsizer.checks import arrays
 from waitcalsizer.layout import caps_layout
 
-from conftest import ROOT
+import conftest
+from conftest import DESIGNS, ROOT, built_sizing, sized_plan
 
 PORTS = ("X", "BR", "BS", "D", "VSS")
 AREA_BUDGET = 3000.0  # um2, the array's share of the capfe area
@@ -28,6 +30,25 @@ def test_plan_keeps_the_values(caps_plan):
     assert caps_plan.values_ff["cr"] == pytest.approx(design.cr, rel=caps.VALUE_TOLERANCE)
     assert caps_plan.values_ff["cs"] == pytest.approx(design.cs, rel=caps.VALUE_TOLERANCE)
     assert caps_plan.unit_ff == pytest.approx(caps.mim_ff(caps_plan.unit_side, caps_plan.unit_side))
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_plan_is_the_one_in_the_sizing(name):
+    drawn = built_sizing(name)["caps"]
+    plan = sized_plan(name)
+    assert plan.counts == drawn["counts"]
+    assert plan.unit_side == drawn["unit_side_um"]
+    assert plan.unit_ff == pytest.approx(drawn["unit_ff"])
+
+
+@pytest.mark.parametrize("case", [None, "garbled.json", "list.json", "text_value.json"])
+def test_missing_or_garbled_sizing_fails_the_tests(tmp_path, monkeypatch, case):
+    monkeypatch.setattr(conftest, "ROOT", tmp_path)
+    if case is not None:
+        (tmp_path / "build" / "capfe90").mkdir(parents=True)
+        shutil.copy(ROOT / "tests" / "cases" / "sizing" / case, tmp_path / "build" / "capfe90" / "sizing.json")
+    with pytest.raises(pytest.fail.Exception, match="run make designs"):
+        built_sizing("capfe90")
 
 
 def test_plan_refuses_a_unit_under_the_kit_minimum():

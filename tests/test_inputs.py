@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -69,16 +70,21 @@ def test_bare_number_is_refused(key):
     [
         ("cr", "0.99 fF", {"cs": "1 fF", "ct": "0.02 fF", "range": "20 %"}),
         ("cr", "10001 fF", {"cs": "10001 fF"}),
+        ("cs", "0.99 fF", {"cr": "1 fF", "ct": "0.02 fF", "range": "20 %"}),
         ("cs", "10001 fF", {}),
         ("range", "0.09 %", {}),
         ("range", "20.1 %", {}),
         ("cp", "-0.1 fF", {}),
         ("cp", "5001 fF", {}),
         ("ct", "0.009 fF", {}),
+        ("ct", "1000.1 fF", {"cr": "10000 fF", "cs": "10000 fF", "range": "10 %"}),
         ("vdd", "1.49 V", {}),
         ("vdd", "3.61 V", {"vdd_tolerance": "0 %"}),
-        ("vdd_tolerance", "20.1 %", {}),
+        ("vdd_tolerance", "-0.1 %", {}),
+        ("vdd_tolerance", "20.1 %", {"vdd": "3 V"}),
         ("temp_min", "-55.1 C", {}),
+        ("temp_min", "27.1 C", {"temp_max": "125 C"}),
+        ("temp_max", "26.9 C", {"temp_min": "-40 C"}),
         ("temp_max", "175.1 C", {}),
         ("clock", "0.99 kHz", {}),
         ("clock", "10001 kHz", {}),
@@ -91,15 +97,41 @@ def test_just_out_of_range(key, value, others):
         inputs.parse(table)
 
 
+SMALLEST = {"cr": "1 fF", "cs": "1 fF", "ct": "0.02 fF", "range": "20 %"}
+LARGEST = {"cr": "10000 fF", "cs": "10000 fF", "range": "10 %"}
+
+
+# every bound of KEYS, with the other keys moved so that no relation objects
 @pytest.mark.parametrize(
-    "key, value",
-    [("cr", "1 fF"), ("range", "20 %"), ("cp", "0 fF"), ("temp_min", "-55 C"), ("clock", "10000 kHz")],
+    "key, value, others",
+    [
+        ("cr", "1 fF", SMALLEST),
+        ("cr", "10000 fF", LARGEST),
+        ("cs", "1 fF", SMALLEST),
+        ("cs", "10000 fF", LARGEST),
+        ("range", "0.1 %", {"ct": "0.05 fF"}),
+        ("range", "20 %", {}),
+        ("cp", "0 fF", {}),
+        ("cp", "5000 fF", {}),
+        ("ct", "0.01 fF", {}),
+        ("ct", "1000 fF", LARGEST),
+        ("vdd", "1.5 V", {}),
+        ("vdd", "3.6 V", {"vdd_tolerance": "0 %"}),
+        ("vdd_tolerance", "0 %", {}),
+        ("vdd_tolerance", "20 %", {"vdd": "3 V"}),
+        ("temp_min", "-55 C", {}),
+        ("temp_min", "27 C", {"temp_max": "125 C"}),
+        ("temp_max", "27 C", {"temp_min": "-40 C"}),
+        ("temp_max", "175 C", {}),
+        ("clock", "1 kHz", {}),
+        ("clock", "10000 kHz", {}),
+    ],
 )
-def test_on_the_bound_is_accepted(key, value):
-    table = with_value(key, value)
-    if key == "cr":
-        table.update(cs="1 fF", ct="0.02 fF", range="20 %")
-    inputs.parse(table)
+def test_on_the_bound_is_accepted(key, value, others):
+    table = dict(GOOD, **others)
+    table[key] = value
+    design = inputs.parse(table)
+    assert getattr(design, key) == pytest.approx(float(value.split()[0]))
 
 
 def test_relations():
@@ -114,6 +146,60 @@ def test_relations():
         inputs.parse(with_value("temp_min", "27 C") | {"temp_max": "27 C"})
     with pytest.raises(InputError, match=r"^vdd_tolerance: "):
         inputs.parse(with_value("vdd_tolerance", "11 %"))
+
+
+# GOOD has a dC range of 3.6 fF and a highest supply of 3.63 V. A supply that is too high is reported on vdd_tolerance.
+@pytest.mark.parametrize(
+    "table, says",
+    [
+        (with_value("cs", "86.39 fF"), "cs: differs from cr"),
+        (with_value("cs", "86.4 fF"), None),
+        (with_value("cs", "93.61 fF"), "cs: differs from cr"),
+        (with_value("cs", "93.6 fF"), None),
+        (with_value("vdd_tolerance", "10.01 %"), "vdd_tolerance: the highest supply 3.63033 V"),
+        (with_value("vdd", "3.31 V"), "vdd_tolerance: the highest supply 3.641 V"),
+        (with_value("vdd", "3.026 V") | {"vdd_tolerance": "20 %"}, "vdd_tolerance: the highest supply 3.6312 V"),
+        (with_value("vdd", "3.025 V") | {"vdd_tolerance": "20 %"}, None),
+    ],
+)
+def test_relations_just_past_and_on_the_bound(table, says):
+    if says is None:
+        inputs.parse(table)
+    else:
+        with pytest.raises(InputError, match="^" + re.escape(says)):
+            inputs.parse(table)
+
+
+def test_temperatures_just_apart_are_accepted():
+    inputs.parse(with_value("temp_min", "26.9 C") | {"temp_max": "27 C"})
+    inputs.parse(with_value("temp_min", "27 C") | {"temp_max": "27.1 C"})
+
+
+# planted differences of GOOD: 0.45, 0.9 and 2.7 fF, each with 5 % either side refused
+@pytest.mark.parametrize(
+    "value, passes",
+    [
+        ("0.4275 fF", True),
+        ("0.4276 fF", False),
+        ("0.4724 fF", False),
+        ("0.4725 fF", True),
+        ("0.855 fF", True),
+        ("0.8551 fF", False),
+        ("0.9449 fF", False),
+        ("0.945 fF", True),
+        ("2.565 fF", True),
+        ("2.566 fF", False),
+        ("2.834 fF", False),
+        ("2.835 fF", True),
+    ],
+)
+def test_ct_near_a_planted_difference(value, passes):
+    table = with_value("ct", value)
+    if passes:
+        inputs.parse(table)
+    else:
+        with pytest.raises(InputError, match=r"^ct: .* within 5 % of the planted difference"):
+            inputs.parse(table)
 
 
 def test_unknown_key_and_bad_name():

@@ -1,10 +1,13 @@
-from pathlib import Path
-
 import pytest
 
 from waitcalsizer import inputs, thesis
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, built_sizing
+
+
+@pytest.fixture(scope="module")
+def lsb_ff():
+    return built_sizing("capfe90")["lsb_ff"]
 
 
 def trimmed_error_ff(trim_ff, stray_ff, difference_ff, lsb_ff):
@@ -14,19 +17,21 @@ def trimmed_error_ff(trim_ff, stray_ff, difference_ff, lsb_ff):
     return thesis.reading_ff(round(difference_ff / lsb_ff), 0, lsb) - difference_ff
 
 
-def test_second_review_1_the_case_holds_for_the_plan():
+def test_second_review_1_the_case_holds_for_the_plan(lsb_ff):
     # 1 fF of driver-to-X stray beside the plan's C_T makes LSB_fF about 22 % low, as the review says
     design = inputs.load(ROOT / "designs" / "capfe90.toml")
-    error = trimmed_error_ff(design.ct, 1.0, design.planted_ff[2], 0.00955)
+    error = trimmed_error_ff(design.ct, 1.0, design.planted_ff[2], lsb_ff)
     assert error == pytest.approx(-design.planted_ff[2] * 1.0 / (design.ct + 1.0), abs=0.01)
     assert error < -0.5
 
 
+# only a failed assertion is the expected miss, so a missing sizing still fails
 @pytest.mark.xfail(
     strict=True,
+    raises=AssertionError,
     reason="second review, case 1: the trim against C_T at X is not yet built to tolerate driver-to-X stray; "
     "0.14 fF of stray already moves the 3 % reading past 0.1 fF (listed as capfe:review:trim_stray)",
 )
-def test_trim_tolerates_the_driver_stray():
+def test_trim_tolerates_the_driver_stray(lsb_ff):
     design = inputs.load(ROOT / "designs" / "capfe90.toml")
-    assert abs(trimmed_error_ff(design.ct, 0.14, design.planted_ff[2], 0.00955)) <= 0.1
+    assert abs(trimmed_error_ff(design.ct, 0.14, design.planted_ff[2], lsb_ff)) <= 0.1

@@ -3,6 +3,8 @@ import math
 import os
 import re
 import stat
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,8 +13,9 @@ from waitcalsizer import devices, switch, switch_benches, thesis
 from waitcalsizer.ktc import RunError, parse_results
 from waitcalsizer.switch_benches import BenchError
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "build" / "capfe90" / "sizing.json"
+from conftest import ROOT, built_sizing
+
+CASES = ROOT / "tests" / "cases" / "sizing"
 FACTS = ROOT / "tests" / "fixtures" / "switch" / "facts.json"
 GMID_FIXTURE = ROOT / "tests" / "fixtures" / "gmid"
 
@@ -58,24 +61,6 @@ stack_a = 1.64651e-06
 hold_f = 7.26546e-13
 """
 
-# the keys of a sizing that the benches read, from a capfe90 sizing
-SIZING_KEYS = {
-    "lsb_ff": 0.00955,
-    "capacitance": {"cx_ff": 726.43, "cx_added_ff": 1226.43, "cc_ff": 9.79},
-    "dac": {"total_ff": 7351.23},
-    "vcm": {"current_budget_ua": 5.0},
-    "s3": {
-        "w_um": 0.3,
-        "l_um": 0.45,
-        "settling_corner": "ff_hot_low",
-        "time_constant_ns": 21.478,
-        "time_constants_needed": 13.3725,
-        "allowed_ns": 500.0,
-        "worst_charge_fc": 0.66457,
-        "worst_charge_corner": "ff_hot",
-    },
-}
-
 PAST = 1e-6  # just past a limit, relative
 
 
@@ -86,6 +71,11 @@ def _fake_ngspice(folder: Path, text: str) -> Path:
     program.write_text(f"#!/bin/sh\ncat <<'END'\n{text}END\n")
     program.chmod(program.stat().st_mode | stat.S_IXUSR)
     return folder
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return built_sizing("capfe90")
 
 
 @pytest.fixture
@@ -247,11 +237,11 @@ def test_injection_results(cell):
         switch_benches.read_injection_pair(values | {"vref_drift_v": 1e-4}, setting, cell, 7e-13)
 
 
-def test_failed_run_names_its_deck(tmp_path, monkeypatch, cell):
+def test_failed_run_names_its_deck(tmp_path, monkeypatch, cell, sizing):
     fake = _fake_ngspice(tmp_path / "bin", VCM_TEXT.replace("idd_a = 1.64652e-06", "idd_a = 1.6465z-06"))
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(RunError, match=re.escape(str(tmp_path / "vcm" / "deck.cir")) + ".*idd_a is not a number"):
-        switch_benches.vcm_run(cell, "tt", SIZING_KEYS, tmp_path / "vcm")
+        switch_benches.vcm_run(cell, "tt", sizing, tmp_path / "vcm")
 
 
 def test_sizing_without_a_key_fails():
@@ -259,6 +249,42 @@ def test_sizing_without_a_key_fails():
         switch_benches.dac_node_f({"capacitance": {"cc_ff": 9.8}})
     with pytest.raises(BenchError, match="lsb_ff = 'x' is not a positive number"):
         switch_benches.settling_band_v({"lsb_ff": "x"}, switch_benches.bench_corner("tt"))
+
+
+# SIZING FILE
+
+BAD_SIZINGS = [
+    (None, "cannot read the sizing"),
+    ("garbled.json", "is not valid JSON"),
+    ("list.json", "is not a JSON object"),
+]
+
+
+def _sizing_case(tmp_path, case):
+    return tmp_path / "absent.json" if case is None else CASES / case
+
+
+def test_built_sizing_loads(sizing):
+    assert switch_benches.load_sizing(ROOT / "build" / "capfe90" / "sizing.json") == sizing
+
+
+@pytest.mark.parametrize("case, says", BAD_SIZINGS)
+def test_bad_sizing_file_fails(tmp_path, case, says):
+    with pytest.raises(BenchError, match=says):
+        switch_benches.load_sizing(_sizing_case(tmp_path, case))
+
+
+@pytest.mark.parametrize("case, says", BAD_SIZINGS)
+def test_bad_sizing_file_fails_on_the_command_line(tmp_path, case, says):
+    command = [
+        sys.executable, "-m", "waitcalsizer.switch_benches", "vcm",
+        "--sizing", str(_sizing_case(tmp_path, case)), "--out", str(tmp_path / "out"),
+    ]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2, result.stdout + result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("switch_benches: ") and says in lines[0]
 
 
 # HAND CALCULATIONS
@@ -276,9 +302,9 @@ def test_hand_settling():
         switch_benches.hand_settling_s(10e3, 1e-12, 1e-6, 5e-6)
 
 
-def test_band_of_the_lsb_at_x():
-    band = switch_benches.settling_band_v(SIZING_KEYS, switch_benches.bench_corner("ss_cold"))
-    assert band == pytest.approx(0.1 * 0.00955 * 2.97 / 1226.43)
+def test_band_of_the_lsb_at_x(sizing):
+    band = switch_benches.settling_band_v(sizing, switch_benches.bench_corner("ss_cold"))
+    assert band == pytest.approx(0.1 * sizing["lsb_ff"] * 2.97 / sizing["capacitance"]["cx_added_ff"])
 
 
 def test_id_per_width_between_lengths():
@@ -305,16 +331,16 @@ def test_table_vcm_balances_the_diodes():
 
 # TOLERANCES, A CASE JUST PAST EACH SIDE
 
-def test_vref_against_vcm(cell):
+def test_vref_against_vcm(cell, sizing):
     tolerance = switch_benches.VREF_TOLERANCE_V
     for offset, passes in ((tolerance * (1 - PAST), True), (tolerance * (1 + PAST), False)):
         for sign in (1, -1):
             run = _vcm_run(vref=1.5 + sign * offset)
-            _, checks = switch_benches.vcm_figures([run], SIZING_KEYS, cell, {})
+            _, checks = switch_benches.vcm_figures([run], sizing, cell, {})
             assert _check(checks, "vcm.ss_cold.vref_v").passed is passes
 
 
-def test_thermal_noise_against_kt_over_c(cell):
+def test_thermal_noise_against_kt_over_c(cell, sizing):
     expected = _vcm_run().expected_thermal_v
     tolerance = switch_benches.NOISE_TOLERANCE
     for ratio, passes in (
@@ -325,7 +351,7 @@ def test_thermal_noise_against_kt_over_c(cell):
         (2.0, False),
         (0.5, False),
     ):
-        _, checks = switch_benches.vcm_figures([_vcm_run(thermal=expected * ratio)], SIZING_KEYS, cell, {})
+        _, checks = switch_benches.vcm_figures([_vcm_run(thermal=expected * ratio)], sizing, cell, {})
         assert _check(checks, "vcm.ss_cold.vref_thermal_uv").passed is passes, ratio
 
 
@@ -335,13 +361,14 @@ def test_expected_thermal_noise_by_hand():
     assert run.expected_thermal_v == pytest.approx(math.sqrt(factor * thesis.BOLTZMANN * 233.15 / 8e-13))
 
 
-def test_supply_current_limit(cell):
-    for current, passes in ((5e-6 * (1 - PAST), True), (5e-6 * (1 + PAST), False)):
-        _, checks = switch_benches.vcm_figures([_vcm_run(idd=current)], SIZING_KEYS, cell, {})
+def test_supply_current_limit(cell, sizing):
+    limit = sizing["vcm"]["current_budget_ua"] * 1e-6
+    for current, passes in ((limit * (1 - PAST), True), (limit * (1 + PAST), False)):
+        _, checks = switch_benches.vcm_figures([_vcm_run(idd=current)], sizing, cell, {})
         assert _check(checks, "vcm.ss_cold.idd_ua").passed is passes
 
 
-def test_table_checks(cell, monkeypatch):
+def test_table_checks(cell, sizing, monkeypatch):
     monkeypatch.setattr(switch_benches, "table_current_a", lambda tables, cell, vgs: 1.75e-6)
     monkeypatch.setattr(switch_benches, "table_vcm", lambda tables, nmos, pmos, vdd: 1.6)
     current = switch_benches.CURRENT_TOLERANCE
@@ -353,26 +380,27 @@ def test_table_checks(cell, monkeypatch):
         (1.75e-6 * (1 - current * (1 + PAST)), 1.6 - level * (1 + PAST), (False, False)),
     ):
         run = _vcm_run(corner="tt", vcm=vcm, vref=vcm, idd=idd)
-        _, checks = switch_benches.vcm_figures([run], SIZING_KEYS, cell, {})
+        _, checks = switch_benches.vcm_figures([run], sizing, cell, {})
         assert _check(checks, "vcm.tt.idd_table_ua").passed is passes[0]
         assert _check(checks, "vcm.tt.vcm_table_v").passed is passes[1]
 
 
-def _settling(corner, direction, settle_s):
+def _settling(sizing, corner, direction, settle_s):
     setting = switch_benches.bench_corner(corner)
     offset = switch_benches.SETTLE_OFFSETS_V[direction]
-    band = switch_benches.settling_band_v(SIZING_KEYS, setting)
+    band = switch_benches.settling_band_v(sizing, setting)
     return switch_benches.SettlingRun(setting, direction, offset, offset, 0.0, settle_s, band, 0.0)
 
 
-def _hand_ns(facts, cell, corner, direction):
-    run = _settling(corner, direction, 1e-7)
+def _hand_ns(sizing, facts, cell, corner, direction):
+    run = _settling(sizing, corner, direction, 1e-7)
     resistance = switch_benches.on_resistance_ohm(facts, corner, cell)
-    return switch_benches.hand_settling_s(resistance, 1226.43e-15, run.offset_v, run.band_v) * 1e9
+    capacitance = sizing["capacitance"]["cx_added_ff"] * 1e-15
+    return switch_benches.hand_settling_s(resistance, capacitance, run.offset_v, run.band_v) * 1e9
 
 
-def test_settling_against_r_on_c_x(facts, cell):
-    hand = _hand_ns(facts, cell, "ss_cold", "above")
+def test_settling_against_r_on_c_x(facts, cell, sizing):
+    hand = _hand_ns(sizing, facts, cell, "ss_cold", "above")
     tolerance = switch_benches.SETTLE_TOLERANCE
     for ratio, passes in (
         (1 + tolerance * (1 - PAST), True),
@@ -380,35 +408,37 @@ def test_settling_against_r_on_c_x(facts, cell):
         (1 - tolerance * (1 - PAST), True),
         (1 - tolerance * (1 + PAST), False),
     ):
-        runs = [_settling("ss_cold", "above", hand * ratio * 1e-9)]
-        _, checks = switch_benches.settling_figures(runs, SIZING_KEYS, facts, cell)
+        runs = [_settling(sizing, "ss_cold", "above", hand * ratio * 1e-9)]
+        _, checks = switch_benches.settling_figures(runs, sizing, facts, cell)
         assert _check(checks, "settling.ss_cold_above.settle_ns").passed is passes, ratio
 
 
-def test_settling_limits(facts, cell):
-    sized = 21.478 * 13.3725
+def test_settling_limits(facts, cell, sizing):
+    sized = sizing["s3"]["time_constant_ns"] * sizing["s3"]["time_constants_needed"]
+    allowed = sizing["s3"]["allowed_ns"]
+    assert sized < allowed
     for time_ns, passes in (
         (sized * (1 - PAST), (True, True)),
         (sized * (1 + PAST), (True, False)),
-        (500 * (1 - PAST), (True, False)),
-        (500 * (1 + PAST), (False, False)),
+        (allowed * (1 - PAST), (True, False)),
+        (allowed * (1 + PAST), (False, False)),
     ):
-        runs = [_settling("ff_hot_low", "above", time_ns * 1e-9)]
-        _, checks = switch_benches.settling_figures(runs, SIZING_KEYS, facts, cell)
+        runs = [_settling(sizing, "ff_hot_low", "above", time_ns * 1e-9)]
+        _, checks = switch_benches.settling_figures(runs, sizing, facts, cell)
         assert _check(checks, "settling.worst.ff_hot_low_above_ns").passed is passes[0]
         assert _check(checks, "settling.worst.ff_hot_low_above_sizing_ns").passed is passes[1]
 
 
-def _pair(corner, x_charge, vref_charge, cell):
+def _pair(sizing, corner, x_charge, vref_charge):
     setting = switch_benches.bench_corner(corner)
     runs = []
-    for charge, node in ((x_charge, 7.2643e-13), (vref_charge, 7.26546e-13)):
+    for charge, node in ((x_charge, sizing["capacitance"]["cx_ff"] * 1e-15), (vref_charge, 7.26546e-13)):
         runs.append(switch.InjectionRun(corner, 0.3, 0.45, node, charge, charge / node, 0.0, 0.0, Path(".")))
     return switch_benches.InjectionPair(setting, runs[0], runs[1], 0.0)
 
 
-def test_charge_against_equation_4_1(facts, cell):
-    half = switch.equation_charge(facts["tt"], 0.3, 0.45, 7.2643e-13, 0.5)
+def test_charge_against_equation_4_1(facts, sizing):
+    half = switch.equation_charge(facts["tt"], 0.3, 0.45, sizing["capacitance"]["cx_ff"] * 1e-15, 0.5)
     low, high = switch.RATIO_LOW, switch.RATIO_HIGH
     for ratio, passes in (
         (high * (1 - PAST), True),
@@ -417,16 +447,16 @@ def test_charge_against_equation_4_1(facts, cell):
         (low * (1 - PAST), False),
         (-1.0, False),
     ):
-        pairs = [_pair("tt", half * ratio, half * ratio, cell)]
-        _, checks = switch_benches.injection_figures(pairs, SIZING_KEYS, facts)
+        pairs = [_pair(sizing, "tt", half * ratio, half * ratio)]
+        _, checks = switch_benches.injection_figures(pairs, sizing, facts)
         assert _check(checks, "injection.tt.x_charge_fc").passed is passes, ratio
         assert _check(checks, "injection.tt.vref_charge_fc").passed is passes, ratio
 
 
-def test_charge_against_the_sizing_worst(facts, cell):
-    worst = -0.66457e-15
+def test_charge_against_the_sizing_worst(facts, sizing):
+    worst = -sizing["s3"]["worst_charge_fc"] * 1e-15
     for charge, passes in ((worst * (1 - PAST), True), (worst * (1 + PAST), False), (-worst * (1 + PAST), False)):
-        _, checks = switch_benches.injection_figures([_pair("ff_hot", charge, charge, cell)], SIZING_KEYS, facts)
+        _, checks = switch_benches.injection_figures([_pair(sizing, "ff_hot", charge, charge)], sizing, facts)
         assert _check(checks, "injection.ff_hot.x_charge_fc_sizing").passed is passes
         assert _check(checks, "injection.ff_hot.vref_charge_fc_sizing").passed is passes
 
@@ -439,36 +469,35 @@ def _line(lines, prefix):
     return found[0]
 
 
-def test_worst_supply_current_in_either_order(cell):
+def test_worst_supply_current_in_either_order(cell, sizing):
     low, high = _vcm_run(corner="ss_cold", idd=1.1e-6), _vcm_run(corner="ff_hot", idd=2.0e-6)
     for runs in ([low, high], [high, low]):
-        lines, _ = switch_benches.vcm_figures(runs, SIZING_KEYS, cell, {})
+        lines, _ = switch_benches.vcm_figures(runs, sizing, cell, {})
         assert _line(lines, "vcm.worst.") == ("vcm.worst.ff_hot_idd_ua", pytest.approx(2.0))
 
 
-def test_slowest_settling_in_either_order(facts, cell):
-    fast = _settling("ss_cold", "below", 2.0e-7)
-    slow = _settling("ff_hot_low", "above", 2.7e-7)
+def test_slowest_settling_in_either_order(facts, cell, sizing):
+    fast = _settling(sizing, "ss_cold", "below", 2.0e-7)
+    slow = _settling(sizing, "ff_hot_low", "above", 2.7e-7)
     for runs in ([fast, slow], [slow, fast]):
-        lines, checks = switch_benches.settling_figures(runs, SIZING_KEYS, facts, cell)
+        lines, checks = switch_benches.settling_figures(runs, sizing, facts, cell)
         assert _line(lines, "settling.worst.") == ("settling.worst.ff_hot_low_above_ns", pytest.approx(270.0))
         _check(checks, "settling.worst.ff_hot_low_above_ns")
 
 
-def test_largest_charge_in_either_order(facts, cell):
-    small = _pair("tt", -0.5e-15, -0.6e-15, cell)
-    large = _pair("ff_hot", -0.62e-15, -0.77e-15, cell)
+def test_largest_charge_in_either_order(facts, sizing):
+    small = _pair(sizing, "tt", -0.5e-15, -0.6e-15)
+    large = _pair(sizing, "ff_hot", -0.62e-15, -0.77e-15)
     for pairs in ([small, large], [large, small]):
-        lines, _ = switch_benches.injection_figures(pairs, SIZING_KEYS, facts)
+        lines, _ = switch_benches.injection_figures(pairs, sizing, facts)
         assert _line(lines, "injection.worst.") == ("injection.worst.ff_hot_x_charge_fc", pytest.approx(-0.62))
 
 
 # REAL RUNS
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(sizing, tmp_path_factory):
     """The cell from the sizing of capfe90 (make), netlisted by xschem."""
-    sizing = switch_benches.load_sizing(SIZING)
     folder = tmp_path_factory.mktemp("switch_benches")
     return sizing, switch_benches.build_cell(sizing, folder / "cell"), folder
 
@@ -500,8 +529,10 @@ def test_s3_charge_at_tt(injection_at_tt):
     assert injection_at_tt["injection.tt.x_charge_fc_sizing"].passed
 
 
+# only a failed assertion is the expected miss, so a failed build or run still fails
 @pytest.mark.xfail(
     strict=True,
+    raises=AssertionError,
     reason="S_V has almost no capacitance on its VCM side, so C_H takes about 1.7 times the even-split charge of "
     "equation 4.1 (0.60 fC at tt against 0.35 fC)",
 )
@@ -509,8 +540,7 @@ def test_s_v_charge_at_tt(injection_at_tt):
     assert injection_at_tt["injection.tt.vref_charge_fc"].passed
 
 
-def test_build_cell_refuses_a_missing_or_stale_build(tmp_path):
-    sizing = switch_benches.load_sizing(SIZING)
+def test_build_cell_refuses_a_missing_or_stale_build(tmp_path, sizing):
     with pytest.raises(switch_benches.BenchError, match="is missing, run make draw"):
         switch_benches.build_cell(sizing, tmp_path / "cell", build=tmp_path / "empty")
     wider = json.loads(json.dumps(sizing))

@@ -264,7 +264,7 @@ def test_trim_at_its_limit():
 
 def test_trim_rejects_bad_input():
     for bad in (0.0, -2.5, *GARBLED):
-        with pytest.raises(ThesisInputError, match="c_trim_ff"):
+        with pytest.raises(ThesisInputError, match="c_t_ff"):
             thesis.trim_lsb(bad, 700, 450)
     for bad in (-1, 700.0, "700", None, True):
         with pytest.raises(ThesisInputError, match="code_cal"):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from waitcalsizer import kit
 from waitcalsizer.inputs import Design
 from waitcalsizer.layout import mim
+from waitcalsizer.errors import ToolError
 
 GROUPS = ("cr", "cs", "cc")
 DUMMY = "d"
@@ -15,7 +16,7 @@ VALUE_TOLERANCE = 0.01  # drawn Cr and Cs against the design
 NETS = {"cr": ("BR", "X"), "cs": ("BS", "X"), "cc": ("D", "X"), DUMMY: ("VSS", "VSS")}
 
 
-class PlacementError(ValueError):
+class PlacementError(ToolError, ValueError):
     pass
 
 

@@ -7,9 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, devices, facts, inputs, schematic, sizing, switch, switch_cell
-from waitcalsizer.kit import KitError
-from waitcalsizer.layout import mos
+from waitcalsizer import caps, facts, inputs, schematic, sizing, switch_cell, tables
+from waitcalsizer.errors import ToolError
 
 
 def _write(path: Path, text: str) -> None:
@@ -18,6 +17,11 @@ def _write(path: Path, text: str) -> None:
     with os.fdopen(handle, "w") as stream:
         stream.write(text)
     os.replace(temporary, path)
+
+
+def one_line(error: Exception) -> str:
+    """The message of ERROR on one line, a tool's quoted output included."""
+    return " | ".join(line.strip() for line in str(error).splitlines() if line.strip())
 
 
 def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tuple[dict, caps.CapsPlan]:
@@ -64,6 +68,10 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
         write_layout(gds)
         print(f"{design.name}: {name}: schematic {sch}, netlist {spice}, layout {gds}")
 
+    results = out / "results" / "capfe_caps.md"
+    _write(results, tables.caps_table(design.name, plan, result["capacitance"]["cc_ff"], out / "capfe_caps.gds"))
+    print(f"{design.name}: capfe_caps table {results}")
+
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="waitcalsizer", description="Sizes and draws capfe from a design input file.")
@@ -83,20 +91,8 @@ def main(argv=None) -> int:
             size(design, out, arguments.gmid, arguments.switch)
         else:
             draw(design, out, arguments.gmid, arguments.switch)
-    except (
-        inputs.InputError,
-        caps.PlacementError,
-        KitError,
-        schematic.NetlistError,
-        sizing.SizingError,
-        devices.TableError,
-        devices.MismatchError,
-        switch.FactsError,
-        switch_cell.SwitchSizeError,
-        mos.LayoutError,
-        FileNotFoundError,
-    ) as error:
-        print(f"waitcalsizer: {error}", file=sys.stderr)
+    except (ToolError, FileNotFoundError) as error:
+        print(f"waitcalsizer: {one_line(error)}", file=sys.stderr)
         return 2
     return 0
 

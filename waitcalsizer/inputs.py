@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from waitcalsizer.errors import ToolError
+
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 
 # KEY: (base unit, unit the design keeps, least, greatest, words)
@@ -26,7 +28,7 @@ PLANTED_PCT = (0.5, 1.0, 3.0)
 QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Z%]*)\s*$")
 
 
-class InputError(ValueError):
+class InputError(ToolError, ValueError):
     pass
 
 
@@ -117,7 +119,7 @@ def _check_relations(design: Design) -> None:
     if design.ct > design.range_ff:
         raise InputError(f"ct: {design.ct:g} fF does not fit inside the dC range of {design.range_ff:g} fF")
     for planted in design.planted_ff:
-        if abs(design.ct - planted) < 0.05 * planted:
+        if abs(design.ct - planted) < 0.05 * planted - 1e-9:
             raise InputError(f"ct: {design.ct:g} fF lies within 5 % of the planted difference {planted:g} fF")
     if design.vdd_max > 3.63 + 1e-9:
         raise InputError(f"vdd_tolerance: the highest supply {design.vdd_max:g} V exceeds the 3.63 V of the HV devices")

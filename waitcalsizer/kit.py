@@ -6,10 +6,12 @@ import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from waitcalsizer.errors import ToolError
+
 KIT_NAME = "ihp-sg13g2"
 
 
-class KitError(RuntimeError):
+class KitError(ToolError, RuntimeError):
     pass
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from waitcalsizer import kit, thesis
+from waitcalsizer.errors import ToolError
 from waitcalsizer.ngspice import RunError, parse_results, render, run_deck  # parse_results re-exported
 
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches" / "ktc"
@@ -131,7 +132,7 @@ def main(argv=None) -> int:
             noise_study(arguments.build / "noise"),
             transient_study(arguments.build / f"transient-seed{arguments.seed}", seed=arguments.seed),
         ]
-    except (RunError, thesis.ThesisInputError, kit.KitError) as error:
+    except ToolError as error:
         print(f"ktc: {error}", file=sys.stderr)
         return 2
 

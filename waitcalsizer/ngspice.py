@@ -10,6 +10,7 @@ from typing import NamedTuple
 import jinja2
 
 from waitcalsizer import kit
+from waitcalsizer.errors import ToolError
 
 # Catches a hung ngspice only. Every run is sized by its point, sample or step count.
 HANG_GUARD_S = 600
@@ -20,7 +21,7 @@ FAULT_LINE = re.compile(r"\berror\b|failed|no such|not a valid|ignored|too small
 LOGS = ("ngspice.log", "ngspice.err")
 
 
-class RunError(RuntimeError):
+class RunError(ToolError, RuntimeError):
     pass
 
 

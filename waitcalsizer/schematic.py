@@ -10,12 +10,13 @@ import jinja2
 
 from waitcalsizer import kit
 from waitcalsizer.caps import DUMMY, NETS, CapsPlan
+from waitcalsizer.errors import ToolError
 
 TEMPLATES = Path(__file__).parent / "templates"
 PREFIX = {"cr": "CR", "cs": "CS", "cc": "CC", DUMMY: "CD"}
 
 
-class NetlistError(RuntimeError):
+class NetlistError(ToolError, RuntimeError):
     pass
 
 

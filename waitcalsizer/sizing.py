@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from waitcalsizer import caps, thesis
 from waitcalsizer.inputs import Design
 from waitcalsizer.switch import SwitchFacts
+from waitcalsizer.errors import ToolError
 
 CODES = 1024
 ADDED_CP_FF = 500.0
@@ -27,7 +28,7 @@ GAMMA = 2 / 3  # thermal noise factor of a long channel
 SIGMA = 3
 
 
-class SizingError(ValueError):
+class SizingError(ToolError, ValueError):
     pass
 
 

@@ -11,6 +11,7 @@ from scipy import constants
 
 from waitcalsizer import kit, thesis
 from waitcalsizer.ngspice import NUMBER, RunError, render, run_deck
+from waitcalsizer.errors import ToolError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH_DIR = REPOSITORY / "benches" / "switch"
@@ -42,7 +43,7 @@ FACT_FIELDS = ("threshold_v", "cox_f_per_m2", "overlap_f_per_m", "junction_f_per
 CORNER_FIELDS = ("process", "vdd_v", "temperature_c", *FACT_FIELDS)
 
 
-class FactsError(ValueError):
+class FactsError(ToolError, ValueError):
     pass
 
 
@@ -416,7 +417,7 @@ def main(argv=None) -> int:
                 band = f"{RATIO_LOW} to {RATIO_HIGH}"
                 print(f"switch: simulated S3 charge outside {band} of equation 4.1 with share 0.5", file=sys.stderr)
                 return 1
-    except (RunError, FactsError, thesis.ThesisInputError, kit.KitError) as error:
+    except ToolError as error:
         print(f"switch: {error}", file=sys.stderr)
         return 2
     return 0

@@ -11,10 +11,12 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.optimize import brentq
+from spicelib import RawRead
 
-from waitcalsizer import devices, kit, switch, switch_cell, thesis
+from waitcalsizer import devices, kit, switch, switch_cell, tables, thesis
 from waitcalsizer.ngspice import NUMBER, RunError, render, run_deck
 from waitcalsizer.sizing import SizingError, worst
+from waitcalsizer.errors import ToolError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH_DIR = REPOSITORY / "benches" / "capfe_switch"
@@ -69,12 +71,14 @@ SETTLE_TIME_STEP_S = 10e-12
 SETTLE_MAX_STEP_S = 0.2e-9
 SETTLE_TOLERANCE = 0.25
 START_TOLERANCE_V = 1e-3
+RAW_FILE = "settling.raw"
+RAW_VECTORS = ("time", "v(x)", "v(pre)")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NOISE_LINE = re.compile(r"^onoise_total(?:_(\S+))?\s*=\s*(\S+)\s*$")
 
 
-class BenchError(RuntimeError):
+class BenchError(ToolError, RuntimeError):
     pass
 
 
@@ -356,6 +360,7 @@ def settling_deck(cell: Cell, setting: BenchCorner, sizing: dict, offset_v: floa
         time_step=_number(SETTLE_TIME_STEP_S),
         max_step=_number(SETTLE_MAX_STEP_S),
         stop=_number(settling_stop_s(sizing)),
+        raw=RAW_FILE,
     )
 
 
@@ -375,12 +380,12 @@ def injection_deck(cell: Cell, setting: BenchCorner, sizing: dict) -> str:
     )
 
 
-def run(cell: Cell, deck: str, folder, names) -> tuple[dict, str, float]:
+def run(cell: Cell, deck: str, folder, names, stale=()) -> tuple[dict, str, float]:
     """Runs one deck beside a copy of the cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{CELL}.spice").write_text(cell.text)
-    result = run_deck(deck, folder, names)
+    result = run_deck(deck, folder, names, stale=stale)
     return result.values, result.output, result.seconds
 
 
@@ -536,6 +541,13 @@ def magnitude_check(name: str, measured: float, bound: float) -> Check:
     return Check(name, measured, bound, -abs(bound), abs(bound))
 
 
+def agreement_check(name: str, measured, expected: float, tolerance: float, scale: float = 1.0) -> Check:
+    """MEASURED within TOLERANCE of EXPECTED, both shown times SCALE. A missing MEASURED fails."""
+    if measured is None:
+        return Check(name, math.nan, expected * scale, (expected - tolerance) * scale, (expected + tolerance) * scale)
+    return offset_check(name, measured * scale, expected * scale, tolerance * scale)
+
+
 # VCM GENERATOR
 
 VCM_RESULTS = ("vcm_v", "vref_v", "idd_a", "stack_a", "hold_f")
@@ -647,16 +659,19 @@ class SettlingRun:
     offset_v: float
     start_v: float
     final_v: float
-    settle_s: float
+    settle_s: float  # ngspice meas
     band_v: float
     seconds: float
+    raw_settle_s: float | None = None  # from the raw file
 
     @property
     def key(self) -> str:
         return f"{self.corner.name}_{self.direction}"
 
 
-def read_settling(values, setting, direction, offset_v, band_v, seconds=0.0, source="settling") -> SettlingRun:
+def read_settling(
+    values, setting, direction, offset_v, band_v, seconds=0.0, source="settling", raw_settle_s=None
+) -> SettlingRun:
     missing = [name for name in SETTLING_RESULTS if name not in values]
     if missing:
         raise RunError(f"{source}: lacks {', '.join(missing)}")
@@ -666,15 +681,77 @@ def read_settling(values, setting, direction, offset_v, band_v, seconds=0.0, sou
         raise RunError(f"{source}: X ends {values['final_v']:.3g} V from PRE, more than the band of {band_v:.3g} V")
     if not values["settle_s"] > 0:
         raise RunError(f"{source}: settling time {values['settle_s']} s is not above zero")
-    return SettlingRun(setting, direction, offset_v, values["start_v"], values["final_v"], values["settle_s"], band_v, seconds)
+    return SettlingRun(
+        setting, direction, offset_v, values["start_v"], values["final_v"], values["settle_s"], band_v, seconds, raw_settle_s
+    )
+
+
+def read_waveform(path) -> tuple[np.ndarray, np.ndarray]:
+    """Time and X minus PRE from the raw file of a settling run."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: the raw file is missing")
+
+    # spicelib raises errors of several kinds on a damaged file, and every one of them fails the run
+    try:
+        raw = RawRead(path, verbose=False)
+        names = {name.lower(): name for name in raw.get_trace_names()}
+    except Exception as error:
+        raise RunError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
+    missing = [vector for vector in RAW_VECTORS if vector not in names]
+    if missing:
+        raise RunError(f"{path}: the raw file has no {', '.join(missing)}")
+    try:
+        time_s, x_v, pre_v = (np.asarray(raw.get_trace(names[vector]).get_wave(), dtype=float) for vector in RAW_VECTORS)
+    except Exception as error:
+        raise RunError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
+
+    if not (np.isfinite(x_v).all() and np.isfinite(pre_v).all()) or len(x_v) != len(pre_v):
+        raise RunError(f"{path}: X and PRE in the raw file are not two finite waveforms of one length")
+    return _checked_time(time_s, len(x_v), str(path)), x_v - pre_v
+
+
+def _checked_time(time_s, points: int, source: str) -> np.ndarray:
+    time_s = np.asarray(time_s, dtype=float)
+    if time_s.ndim != 1 or len(time_s) != points or points < 2:
+        raise RunError(f"{source}: {len(time_s)} time points for {points} values, expected the same and at least two")
+    if not np.isfinite(time_s).all() or (np.diff(time_s) < 0).any():
+        raise RunError(f"{source}: time is not finite and rising")
+    return time_s
+
+
+def settling_time_s(time_s, gap_v, band_v: float, source="waveform") -> float:
+    """Last time at which GAP_V lies more than BAND_V from its final value, linear between points."""
+    _finite("settling band", band_v)
+    if not band_v > 0:
+        raise BenchError(f"{source}: band {band_v!r} V is not above zero")
+    gap_v = np.asarray(gap_v, dtype=float)
+    time_s = _checked_time(time_s, len(gap_v), source)
+    if not np.isfinite(gap_v).all():
+        raise RunError(f"{source}: X minus PRE is not finite")
+
+    miss = np.abs(gap_v - gap_v[-1])
+    outside = np.flatnonzero(miss > band_v)
+    if not outside.size:
+        raise RunError(f"{source}: X never lies outside the band of {band_v:.4g} V")
+    last = outside[-1]
+    share = (miss[last] - band_v) / (miss[last] - miss[last + 1])
+    return float(time_s[last] + share * (time_s[last + 1] - time_s[last]))
+
+
+def raw_settling_s(path, band_v: float) -> float:
+    time_s, gap_v = read_waveform(path)
+    return settling_time_s(time_s, gap_v, band_v, str(path))
 
 
 def settling_run(cell: Cell, name: str, direction: str, sizing: dict, folder) -> SettlingRun:
     setting = bench_corner(name)
     offset = SETTLE_OFFSETS_V[direction]
     band = settling_band_v(sizing, setting)
-    values, _, seconds = run(cell, settling_deck(cell, setting, sizing, offset), folder, SETTLING_RESULTS)
-    return read_settling(values, setting, direction, offset, band, seconds, str(Path(folder) / "deck.cir"))
+    deck = settling_deck(cell, setting, sizing, offset)
+    values, _, seconds = run(cell, deck, folder, SETTLING_RESULTS, stale=(RAW_FILE,))
+    raw_s = raw_settling_s(Path(folder) / RAW_FILE, band)
+    return read_settling(values, setting, direction, offset, band, seconds, str(Path(folder) / "deck.cir"), raw_s)
 
 
 def on_resistance_ohm(facts: dict, corner: str, cell: Cell) -> float:
@@ -708,11 +785,18 @@ def settling_figures(runs: list, sizing: dict, facts: dict, cell: Cell) -> tuple
             (f"{prefix}.start_v", item.start_v),
             (f"{prefix}.band_uv", item.band_v * 1e6),
             (f"{prefix}.settle_ns", item.settle_s * 1e9),
+        ]
+        if item.raw_settle_s is not None:
+            lines.append((f"{prefix}.raw_settle_ns", item.raw_settle_s * 1e9))
+        lines += [
             (f"{prefix}.r_on_kohm", resistance / 1e3),
             (f"{prefix}.hand_ns", hand_ns),
             (f"{prefix}.run_s", item.seconds),
         ]
-        checks.append(ratio_check(f"{prefix}.settle_ns", item.settle_s * 1e9, hand_ns, SETTLE_TOLERANCE))
+        checks += [
+            ratio_check(f"{prefix}.settle_ns", item.settle_s * 1e9, hand_ns, SETTLE_TOLERANCE),
+            agreement_check(f"{prefix}.raw_settle_ns", item.raw_settle_s, item.settle_s, SETTLE_MAX_STEP_S, 1e9),
+        ]
     slowest, time_s = worst({item.key: item.settle_s for item in runs})
     lines.append((f"settling.worst.{slowest}_ns", time_s * 1e9))
     checks += [
@@ -828,7 +912,7 @@ def run_benches(sizing_path, out, facts_path=DEFAULT_FACTS, gmid=DEFAULT_GMID, p
     out = Path(out)
     sizing = load_sizing(sizing_path)
     facts = switch.load_facts(facts_path) if {"settling", "injection"} & set(parts) else {}
-    tables = devices.load_tables(gmid) if "vcm" in parts else {}
+    gmid_tables = devices.load_tables(gmid) if "vcm" in parts else {}
     cell = build_cell(sizing, out / "cell")
 
     jobs = {}
@@ -847,9 +931,19 @@ def run_benches(sizing_path, out, facts_path=DEFAULT_FACTS, gmid=DEFAULT_GMID, p
             jobs[("injection", name)] = lambda name=name: injection_run(cell, name, sizing, out / "injection" / name)
     results = run_jobs(jobs)
 
-    lines, checks = [], []
+    lines, checks = collect(results, parts, sizing, facts, gmid_tables, cell)
+    return Report(lines, checks, time.perf_counter() - start)
+
+
+def collect(results: dict, parts, sizing: dict, facts: dict, gmid_tables: dict, cell: Cell) -> tuple[list, list[Check]]:
+    """Figures and comparisons of the runs in RESULTS, keyed as run_benches keys its jobs."""
+    lines = [
+        ("bench.cx_ff", sizing_number(sizing, "capacitance", "cx_ff")),
+        ("bench.d_ff", dac_node_f(sizing) * 1e15),
+    ]
+    checks = []
     if "vcm" in parts:
-        found = vcm_figures([results[("vcm", name)] for name in VCM_CORNERS], sizing, cell, tables)
+        found = vcm_figures([results[("vcm", name)] for name in VCM_CORNERS], sizing, cell, gmid_tables)
         lines, checks = lines + found[0], checks + found[1]
     if "settling" in parts:
         runs = [results[("settling", name, direction)] for name in SETTLING_CORNERS for direction in SETTLE_OFFSETS_V]
@@ -858,10 +952,250 @@ def run_benches(sizing_path, out, facts_path=DEFAULT_FACTS, gmid=DEFAULT_GMID, p
     if "injection" in parts:
         found = injection_figures([results[("injection", name)] for name in INJECTION_CORNERS], sizing, facts)
         lines, checks = lines + found[0], checks + found[1]
-    return Report(lines, checks, time.perf_counter() - start)
+    return lines, checks
+
+
+# RESULT TABLES
+
+class Figures:
+    """The figures of a report by name, where a missing or doubled one fails."""
+
+    def __init__(self, lines):
+        self.values = {}
+        for name, value in lines:
+            if name in self.values:
+                raise BenchError(f"the report holds {name} twice")
+            self.values[name] = value
+
+    def __call__(self, name: str) -> float:
+        if name not in self.values:
+            raise BenchError(f"the report has no {name}")
+        return self.values[name]
+
+    def one(self, prefix: str, suffix: str) -> tuple[str, float]:
+        """The single figure PREFIX*SUFFIX, with the part that * stands for."""
+        found = [
+            (name[len(prefix) : len(name) - len(suffix)], value)
+            for name, value in self.values.items()
+            if name.startswith(prefix) and name.endswith(suffix) and len(name) > len(prefix) + len(suffix)
+        ]
+        if len(found) != 1:
+            raise BenchError(f"the report has {len(found)} figures {prefix}*{suffix}, expected one")
+        return found[0]
+
+
+def _limits(check: Check) -> str:
+    if check.low == -math.inf and check.high == math.inf:
+        raise BenchError(f"{check.name} has no limit")
+    if check.low == -math.inf:
+        return f"at most {tables.number(check.high)}"
+    if check.high == math.inf:
+        return f"at least {tables.number(check.low)}"
+    return f"{tables.number(check.low)} to {tables.number(check.high)}"
+
+
+def result_tables(report: Report, design: str, command: str, sizing_path) -> str:
+    """The tables of a complete run, in markdown."""
+    figure = Figures(report.lines)
+    number = tables.number
+
+    def signed(value):
+        return number(value, sign=True)
+
+    def ratio(measured, expected):
+        if expected == 0:
+            raise BenchError(f"a ratio to zero in the report ({measured!r} over {expected!r})")
+        return measured / expected
+
+    def percent(measured, expected):
+        return f"{signed((ratio(measured, expected) - 1) * 100)} %"
+
+    def corner_rows(prefix, corners, rows):
+        return [(label, *(form(lambda name: figure(f"{prefix}.{corner}.{name}")) for corner in corners)) for label, form in rows]
+
+    text = [
+        f"Generated by `{command}` from the sizing {tables.shown(sizing_path)}. Do not edit it by hand, CI compares "
+        "the committed copy with a fresh run.\n",
+        f"# capfe_switch benches of {design}\n",
+        "## Bench stand-ins\n",
+        tables.markdown(
+            ("Stand-in", "Value"),
+            [
+                ("C_X on X (fF)", number(figure("bench.cx_ff"))),
+                ("C_X with the parasitic row, settling bench (fF)", number(figure("settling.cx_ff"))),
+                ("D, the DAC total plus C_C (fF)", number(figure("bench.d_ff"))),
+            ],
+        ),
+    ]
+
+    # VCM GENERATOR
+    vcm_rows = (
+        ("VCM (V)", lambda get: number(get("vcm_v"))),
+        ("VREF (V)", lambda get: number(get("vref_v"))),
+        ("current from VDD (uA)", lambda get: number(get("idd_ua"))),
+        ("current from VDD besides the diodes (nA)", lambda get: number((get("idd_ua") - get("stack_ua")) * 1e3, places=2)),
+        ("C_H (fF)", lambda get: number(get("hold_ff"))),
+        ("noise at VREF (uV rms)", lambda get: number(get("vref_noise_uv"))),
+        ("flicker part (uV rms)", lambda get: number(get("vref_flicker_uv"))),
+        ("thermal part (uV rms)", lambda get: number(get("vref_thermal_uv"))),
+        ("sqrt(kT/C_H) (uV rms)", lambda get: number(get("ktc_hold_uv"))),
+        ("noise factor F", lambda get: number(get("noise_factor"))),
+        ("sqrt(F kT/C_H) (uV rms)", lambda get: number(get("thermal_hand_uv"))),
+        ("thermal part over sqrt(F kT/C_H)", lambda get: number(ratio(get("vref_thermal_uv"), get("thermal_hand_uv")))),
+    )
+    at = f"vcm.{TABLE_CORNER}"
+    text += [
+        "## VCM generator\n",
+        tables.markdown(("Figure", *VCM_CORNERS), corner_rows("vcm", VCM_CORNERS, vcm_rows)),
+        tables.markdown(
+            (f"At {TABLE_CORNER}", "Simulated", "gm/ID table", "Difference"),
+            [
+                (
+                    "current from VDD (uA)",
+                    number(figure(f"{at}.idd_ua")),
+                    number(figure(f"{at}.idd_table_ua")),
+                    percent(figure(f"{at}.idd_ua"), figure(f"{at}.idd_table_ua")),
+                ),
+                (
+                    "VCM (V)",
+                    number(figure(f"{at}.vcm_v")),
+                    number(figure(f"{at}.vcm_table_v")),
+                    f"{signed((figure(f'{at}.vcm_v') - figure(f'{at}.vcm_table_v')) * 1e3)} mV",
+                ),
+            ],
+        ),
+    ]
+
+    # SETTLING
+    def settling_row(key):
+        def get(name):
+            return figure(f"settling.{key}.{name}")
+
+        return (
+            key,
+            signed(get("start_v")),
+            number(get("band_uv")),
+            number(get("r_on_kohm")),
+            number(get("settle_ns")),
+            number(get("raw_settle_ns")),
+            number(get("hand_ns")),
+            percent(get("settle_ns"), get("hand_ns")),
+        )
+
+    keys = [f"{corner}_{direction}" for corner in SETTLING_CORNERS for direction in SETTLE_OFFSETS_V]
+    text += [
+        "## X settling through S3\n",
+        tables.markdown(
+            (
+                "Case",
+                "Start (V)",
+                "Band (uV)",
+                "R_on (kohm)",
+                "meas (ns)",
+                "Raw file (ns)",
+                "Hand calculation (ns)",
+                "meas against hand",
+            ),
+            [settling_row(key) for key in keys],
+        ),
+    ]
+
+    # CHARGE
+    injection_rows = (
+        ("C_X (fF)", lambda get: number(get("cx_ff"))),
+        ("C_H (fF)", lambda get: number(get("hold_ff"))),
+        ("step of X (uV)", lambda get: signed(get("x_step_uv"))),
+        ("step of VREF (uV)", lambda get: signed(get("vref_step_uv"))),
+        ("X minus VREF (uV)", lambda get: signed(get("x_minus_vref_uv"))),
+        ("X minus VREF (LSB at X)", lambda get: signed(get("x_minus_vref_lsb"))),
+        ("charge on X (fC)", lambda get: signed(get("x_charge_fc"))),
+        ("charge on VREF (fC)", lambda get: signed(get("vref_charge_fc"))),
+        ("equation 4.1, even split, X (fC)", lambda get: signed(get("x_equation_half_fc"))),
+        ("equation 4.1, even split, VREF (fC)", lambda get: signed(get("vref_equation_half_fc"))),
+        ("charge on X over the equation", lambda get: number(ratio(get("x_charge_fc"), get("x_equation_half_fc")))),
+        ("charge on VREF over the equation", lambda get: number(ratio(get("vref_charge_fc"), get("vref_equation_half_fc")))),
+    )
+    text += [
+        "## Charge of S3 and S_V\n",
+        tables.markdown(("Figure", *INJECTION_CORNERS), corner_rows("injection", INJECTION_CORNERS, injection_rows)),
+    ]
+
+    # WORST CASES AND LIMITS
+    current = figure.one("vcm.worst.", "_idd_ua")
+    slowest = figure.one("settling.worst.", "_ns")
+    largest = figure.one("injection.worst.", "_x_charge_fc")
+    settling_corner, sized_ns = figure.one("settling.sizing.", "_ns")
+    charge_corner, sized_fc = figure.one("injection.sizing.", "_fc")
+    text += [
+        "## Worst cases and limits\n",
+        tables.markdown(
+            ("Worst case", "Case", "Value"),
+            [
+                ("highest current from VDD (uA)", current[0], number(current[1])),
+                ("slowest settling, meas (ns)", slowest[0], number(slowest[1])),
+                ("largest charge on X (fC)", largest[0], signed(largest[1])),
+            ],
+        ),
+        tables.markdown(
+            ("Limit", "Value"),
+            [
+                ("current from VDD (uA)", number(figure("vcm.idd_limit_ua"))),
+                ("settling allowance (ns)", number(figure("settling.allowed_ns"))),
+                (f"sizing's settling time at {settling_corner} (ns)", number(sized_ns)),
+                (f"sizing's worst charge at {charge_corner} (fC)", signed(sized_fc)),
+            ],
+        ),
+    ]
+
+    # CHECKS
+    if not report.checks:
+        raise BenchError("the report has no comparisons")
+    failed = [check.name for check in report.checks if not check.passed]
+    rows = [
+        (
+            f"`{check.name}`",
+            number(check.measured),
+            number(check.expected),
+            _limits(check),
+            "pass" if check.passed else "fail",
+        )
+        for check in report.checks
+    ]
+    if failed:
+        verdict = f"{len(failed)} of {len(report.checks)} comparisons fail: {', '.join(failed)}.\n"
+    else:
+        verdict = f"All {len(report.checks)} comparisons pass.\n"
+    text += ["## Checks\n", tables.markdown(("Comparison", "Measured", "Against", "Limits", "Result"), rows), verdict]
+    return "\n".join(text)
 
 
 # COMMAND LINE
+
+def design_name(sizing: dict, path) -> str:
+    design = sizing.get("design")
+    if not isinstance(design, str) or not re.fullmatch(r"\w+", design):
+        raise BenchError(f"sizing {path} names no design ({design!r})")
+    return design
+
+
+def default_table(design: str) -> Path:
+    return REPOSITORY / "build" / design / "results" / "capfe_switch.md"
+
+
+def command_text(arguments, table: Path, design: str) -> str:
+    """The command line of ARGUMENTS with repository-relative paths, defaults left out."""
+    shown = tables.shown
+    words = [".venv/bin/python", "-m", "waitcalsizer.switch_benches", arguments.bench]
+    words += ["--sizing", shown(arguments.sizing), "--out", shown(arguments.out)]
+    for option, value, default in (
+        ("--facts", arguments.facts, DEFAULT_FACTS),
+        ("--gmid", arguments.gmid, DEFAULT_GMID),
+        ("--table", table, default_table(design)),
+    ):
+        if shown(value) != shown(default):
+            words += [option, shown(value)]
+    return " ".join(words)
+
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m waitcalsizer.switch_benches")
@@ -870,21 +1204,25 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT, help="run folders (default build/switch_benches)")
     parser.add_argument("--facts", type=Path, default=DEFAULT_FACTS)
     parser.add_argument("--gmid", type=Path, default=DEFAULT_GMID)
+    parser.add_argument(
+        "--table", type=Path, help="result tables of the bench all (default build/DESIGN/results/capfe_switch.md)"
+    )
     arguments = parser.parse_args(argv)
+    if arguments.table is not None and arguments.bench != "all":
+        parser.error("--table is written by the bench all only")
     parts = ("vcm", "settling", "injection") if arguments.bench == "all" else (arguments.bench,)
 
+    # A stale table is removed first, so a run that fails leaves none behind.
+    table = text = None
     try:
+        if arguments.bench == "all":
+            design = design_name(load_sizing(arguments.sizing), arguments.sizing)
+            table = arguments.table or default_table(design)
+            tables.remove(table)
         report = run_benches(arguments.sizing, arguments.out, arguments.facts, arguments.gmid, parts)
-    except (
-        RunError,
-        BenchError,
-        SizingError,
-        switch.FactsError,
-        devices.TableError,
-        devices.TableRangeError,
-        thesis.ThesisInputError,
-        kit.KitError,
-    ) as error:
+        if table is not None:
+            text = result_tables(report, design, command_text(arguments, table, design), arguments.sizing)
+    except ToolError as error:
         print(f"switch_benches: {error}", file=sys.stderr)
         return 2
 
@@ -893,6 +1231,13 @@ def main(argv=None) -> int:
     for check in report.checks:
         print(f"check.{check.name} = {int(check.passed)}")
     print(f"run_s = {report.seconds:.1f}")
+    if table is not None:
+        try:
+            tables.write(table, text)
+        except ToolError as error:
+            print(f"switch_benches: {error}", file=sys.stderr)
+            return 2
+        print(f"switch_benches: tables in {tables.shown(table)}", file=sys.stderr)
     failed = [check for check in report.checks if not check.passed]
     for check in failed:
         print(

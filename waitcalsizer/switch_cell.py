@@ -6,6 +6,7 @@ import jinja2
 from waitcalsizer import caps, kit
 from waitcalsizer.layout import mim, mos
 from waitcalsizer.schematic import TEMPLATES
+from waitcalsizer.errors import ToolError
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -17,7 +18,7 @@ OUTPUTS = ("BR", "BS", "VREF")
 FINGER_MAX_UM = 2.0  # widest finger before a switch is split
 
 
-class SwitchSizeError(ValueError):
+class SwitchSizeError(ToolError, ValueError):
     pass
 
 

@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 from scipy import constants
 
+from waitcalsizer.errors import ToolError
+
 # Equations and tables are those of "A Digital Technique for Precise Measurement of Capacitor
 # Differences, with Application to Capacitive Integrated Sensors" (Kung, MIT, 1987).
 
@@ -11,7 +13,7 @@ BOLTZMANN = constants.k  # J/K
 ZERO_CELSIUS_K = constants.zero_Celsius
 
 
-class ThesisInputError(ValueError):
+class ThesisInputError(ToolError, ValueError):
     pass
 
 
@@ -170,9 +172,9 @@ def pair_split(reading_positive_ff, reading_negative_ff) -> Pair:
 
 # GAIN TRIM
 
-def trim_lsb(c_trim_ff, code_cal, code_meas) -> float:
+def trim_lsb(c_t_ff, code_cal, code_meas) -> float:
     """LSB in fF from a merged measurement in which only the driver of C_T (fF) steps up."""
-    trim = _positive("c_trim_ff", c_trim_ff)
+    trim = _positive("c_t_ff", c_t_ff)
     steps = _code("code_cal", code_cal) - _code("code_meas", code_meas)
     if steps == 0:
         raise ThesisInputError(f"code_cal equals code_meas ({code_cal}), the trim is undefined")

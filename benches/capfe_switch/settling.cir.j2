@@ -24,6 +24,9 @@ XDUT {{ nets }} capfe_switch
 .control
 set num_threads=1
 tran {{ time_step }} {{ stop }} 0 {{ max_step }}
+* X and PRE for the settling time in Python
+set filetype=binary
+write {{ raw }} v(x) v(pre)
 * X is measured from PRE because meas keeps seven digits
 let gap = v(x) - v(pre)
 meas tran before FIND gap AT=0

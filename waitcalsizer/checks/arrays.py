@@ -8,6 +8,7 @@ import klayout.db as db
 
 from waitcalsizer import kit
 from waitcalsizer.caps import DUMMY, NETS
+from waitcalsizer.errors import ToolError
 
 # groups by bottom-plate net, and the top-plate net that each must have
 GROUP_OF_BOTTOM = {bottom: group for group, (bottom, _) in NETS.items() if group != DUMMY}
@@ -34,7 +35,7 @@ NO_MIM = "no MIM found"
 NO_GROUP = "no capacitor unit found"
 
 
-class UnreadableInput(Exception):
+class UnreadableInput(ToolError):
     pass
 
 

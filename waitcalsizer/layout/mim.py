@@ -4,6 +4,7 @@ import re
 import klayout.db as db
 
 from waitcalsizer import kit
+from waitcalsizer.errors import ToolError
 
 # The kit's cmim PCell spaces its Vmim cuts by this constant, which is not in techParams.
 VMIM_PITCH_SPACE = 0.84
@@ -12,7 +13,7 @@ VMIM_PITCH_SPACE = 0.84
 PREFIX_UM = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3}
 
 
-class MimError(ValueError):
+class MimError(ToolError, ValueError):
     pass
 
 

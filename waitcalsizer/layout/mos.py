@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from waitcalsizer import kit
+from waitcalsizer.errors import ToolError
 
 # model: (CDF prefix in techParams, least gate length rule, p-type)
 MODELS = {
@@ -13,7 +14,7 @@ MODELS = {
 }
 
 
-class LayoutError(ValueError):
+class LayoutError(ToolError, ValueError):
     pass
 
 

@@ -31,9 +31,10 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | Target | What it does |
 |---|---|
 | `make` | sizes and draws capfe90 (`make draw DESIGN=capfe26` for the other pair) |
-| `make designs` | sizes and draws both designs |
-| `make schematics` | refreshes the committed schematics in xschem/NAME/ from the build |
-| `make test` | pytest |
+| `make designs` | sizes and draws both designs, with the capfe_caps table in build/NAME/results/ |
+| `make results` | runs the benches of capfe_switch on both designs and writes their tables to build/NAME/results/ (listed comparisons that fail are recorded there and do not stop make) |
+| `make schematics` | refreshes the committed schematics in xschem/NAME/ and the result tables in doc/results/NAME/ from the build |
+| `make test` | builds both designs and their result tables, then runs pytest |
 | `make signoff` | `signoff run` on both configurations |
 | `make gmid`, `make switch` | the device data that the sizing reads |
 | `make ktc`, `make mismatch`, `make injection`, `make switch-benches` | studies outside CI: the kT/C study, the Monte Carlo check of the Pelgrom terms, S3's charge against equation 4.1, and the benches of capfe_switch |

@@ -16,12 +16,12 @@ The sizing sets C_C from the range budget (doc/sizing_capfe90.txt). `caps.choose
 
 The units are placed in pairs mirrored through the array centre, so the centroid of every group lies on the centre, and at most one group may have an odd count, whose odd unit takes the centre cell. Free cells inside the array hold dummies, and a full ring of dummy units surrounds it.
 
-| Design | Unit | Cr, Cs, C_C (units) | Cr = Cs | C_C drawn | C_C sized | Grid with ring | Area |
-|---|---|---|---|---|---|---|---|
-| capfe90 | 2.685 um, 11.243 fF | 8, 8, 1 | 89.95 fF | 11.24 fF | 10.49 fF | 7 x 7 | 1111.5 um2 |
-| capfe26 | 1.265 um, 2.603 fF | 10, 10, 2 | 26.03 fF | 5.21 fF | 4.28 fF | 8 x 6 | 660.4 um2 |
+The arrays of the two designs are generated tables:
 
-The values come from `make designs` on this machine, and the areas from `signoff run` on both configurations.
+- [capfe90](results/capfe90/capfe_caps.md)
+- [capfe26](results/capfe26/capfe_caps.md)
+
+`waitcalsizer draw designs/NAME.toml` (run by `make designs`) writes each table to build/NAME/results/capfe_caps.md after it has drawn the layout, and `make schematics` copies it to doc/results/NAME/. A table holds the unit's side and value, the unit counts of Cr, Cs and C_C, their values, C_C as drawn and as sized, the grid with its ring, and the area of the bounding box of capfe_caps read back from the GDS with klayout.db. CI compares each committed table with the one just built through the [[rebuilt]] entries of both signoff configurations.
 
 ## Layout
 
@@ -33,4 +33,4 @@ The values come from `make designs` on this machine, and the areas from `signoff
 
 `python -m waitcalsizer.checks.arrays GDS --cell capfe_caps` reads the GDS, decides each unit's group from the net of its bottom plate (traced with klayout.db connectivity from the port labels), and fails when a position of the outer ring holds no unit with both plates on VSS, when the grid has a hole, or when a group's centroid lies more than one pitch from the array centre. An unreadable file or a missing cell exits with 2, a failed check with 1. Its two planted faults, the generator dropping the ring and laying the groups in plain sequence, are [[fault]] entries of both signoff configurations.
 
-The limit of one pitch is the plan's. On a small array the plain-sequence fault can land exactly on it and pass: the 13-unit array that capfe26 had before the sizing engine (6, 6 and 1 units) put C_C 1.000 pitch off centre, and the fault went uncaught there. The present arrays catch it, capfe90 at 1.668 pitch and capfe26 at 1.500 pitch.
+The limit is one pitch. On a small array the plain-sequence fault can land exactly on it and pass. The 13-unit array that capfe26 had before the sizing engine (6, 6 and 1 units) put C_C exactly on the limit, and the fault went uncaught there. The present arrays catch it. The array check on the layouts that `waitcalsizer draw` writes with the fault caps_centroid applied reports the worst group 1.668 pitch off centre on capfe90 (Cr) and 1.500 pitch on capfe26 (C_C).
