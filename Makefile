@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all draw designs results schematics test signoff gmid switch ktc mismatch injection switch-benches clean
+.PHONY: all draw designs results schematics test signoff gmid switch ktc mismatch injection switch-benches dac-steps dac-timing extracted-fixture clean
 
 all: draw
 
@@ -55,7 +55,7 @@ signoff: designs results
 
 # committed copies of the generated schematics, the result tables and the sizing report of capfe90
 schematics: designs results
-	for design in $(DESIGNS); do mkdir -p xschem/$$design && cp build/$$design/xschem/*.sch xschem/$$design/ || exit 1; done
+	for design in $(DESIGNS); do mkdir -p xschem/$$design && cp build/$$design/xschem/*.sch build/$$design/xschem/*.sym xschem/$$design/ || exit 1; done
 	for design in $(DESIGNS); do mkdir -p doc/results/$$design && cp build/$$design/results/*.md doc/results/$$design/ || exit 1; done
 	cp build/capfe90/sizing.txt doc/sizing_capfe90.txt
 
@@ -71,6 +71,21 @@ injection: $(PYTHON)
 
 switch-benches: draw
 	$(PYTHON) -m waitcalsizer.switch_benches all --sizing build/$(DESIGN)/sizing.json --out build/switch_benches/$(DESIGN)
+
+# the DAC bench at a ten times smaller step, and 23 clocks of SAR codes on the extracted capfe_dac
+# (signoff extract signoff/$(DESIGN).toml capfe_dac writes it)
+DAC_NETLIST ?= build/extracted/capfe_dac.spice
+
+dac-steps: draw
+	$(PYTHON) -m waitcalsizer.dac_bench steps --sizing build/$(DESIGN)/sizing.json --netlist $(DAC_NETLIST)
+
+dac-timing: draw
+	$(PYTHON) -m waitcalsizer.dac_bench timing --sizing build/$(DESIGN)/sizing.json --netlist $(DAC_NETLIST)
+
+# committed summary of signoff's extraction of D, which tests/test_parasitics.py sets the sizing's estimate against
+extracted-fixture: draw
+	signoff extract signoff/capfe90.toml capfe_dac
+	$(PYTHON) -m waitcalsizer.parasitics extracted build/extracted/capfe_dac.spice --net D --layout build/capfe90/capfe_dac.gds --out tests/fixtures/extracted/capfe_dac_d.json
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ First review
      - One DAC MSB unit removed cannot fail the 0.1 fF dC error row, because it moves a reading by 1 LSB only where the two codes straddle code 512.
      - serious
      - The required entry is kept as a listed miss with this arithmetic, and an own check of the DAC step from code 511 to 512 at D catches the same patch.
-     - Not built yet: both fault entries and the DAC step bench (signoff/pending, capfe:fault:msb_unit_dc_error and capfe:fault:msb_unit_step).
+     - The DAC step bench's own row dac_msb_step (the step from code 511 to 512 at D, 0.5 to 1.5 mean steps at the three corners and in 40 samples, doc/capfe_dac.md) and the fault msb_unit_step, which removes one b9 unit from schematic and layout and fails that row in signoff's run of capfe90. Not built yet: the entry on the dC error rows, which needs the measure bench (signoff/pending, capfe:fault:msb_unit_dc_error).
    * - 7
      - VCM noise was missing: with 5 uA and 1 pF it is about 64 uV rms, 0.066 fF at 3 sigma with 500 fF added.
      - serious

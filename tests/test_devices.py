@@ -376,7 +376,10 @@ def test_sweep_reproduces_the_fixture(tmp_path):
     expected = fixture[fixture[:, 0] == 1.0]
     assert rows.shape == expected.shape
     assert rows == pytest.approx(expected, rel=1e-6, abs=1e-12)
-    assert (tmp_path / ".spiceinit").read_text() == devices.kit.spiceinit().read_text()
+    # the run's copy is the kit's own, with one thread asked for at its end
+    copied = (tmp_path / ".spiceinit").read_text()
+    assert copied.startswith(devices.kit.spiceinit().read_text())
+    assert copied.endswith("\nset num_threads=1\n")
 
 
 def test_gmid_command_writes_both_tables(tmp_path, capsys):

@@ -80,9 +80,9 @@ def test_mismatch_share_by_hand(capfe90):
 
 def test_dac_unit_meets_the_dnl_budget_and_one_grid_less_does_not():
     unit = sizing.dac_unit(0.01)
-    assert unit["msb_sigma_lsb"] <= 0.15
+    assert unit["msb_sigma_lsb"] <= sizing.DNL_SIGMA_LSB
     smaller = unit["side_um"] - caps.kit.rule("grid")
-    assert math.sqrt(1023) * 0.01 / smaller > 0.15
+    assert math.sqrt(1023) * 0.01 / smaller > sizing.DNL_SIGMA_LSB
 
 
 def test_worst_corners_are_named(capfe90):

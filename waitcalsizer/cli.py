@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, facts, inputs, schematic, sizing, switch_cell, tables
+from waitcalsizer import caps, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables
 from waitcalsizer.errors import ToolError
 
 
@@ -25,16 +25,28 @@ def one_line(error: Exception) -> str:
 
 
 def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tuple[dict, caps.CapsPlan]:
-    result = sizing.size(design, facts.gather(gmid, switch_facts))
+    from waitcalsizer import parasitics
+    from waitcalsizer.layout import dac_layout
+
+    device_facts = facts.gather(gmid, switch_facts)
+
+    # The parasitic of D is estimated on a scratch drawing of the DAC. The drivers do not touch D, and the
+    # default ones are drawn because the sized ones need this sizing.
+    scratch = out / "parasitics" / f"{dac.TOP_CELL}.gds"
+    dac_layout.write(dac.plan(design.name, sizing.dac_unit(device_facts.a_mim)["side_um"]), dac.drivers_from({}), scratch)
+    parasitic = parasitics.node_capacitance_ff(scratch, dac.TOP_CELL, dac.TOP_NET)
+
+    result = sizing.size(design, device_facts, parasitic.total_ff)
+    result["dac"]["parasitic_d"] = parasitic.as_dict() | {"layout": str(scratch)}
     plan = caps.choose(design, result["capacitance"]["cc_ff"])
-    dac = result["dac"]
+    dac_sizing = result["dac"]
     drawn_cc = plan.values_ff["cc"]
     result["caps"] = {
         "unit_side_um": plan.unit_side,
         "unit_ff": plan.unit_ff,
         "counts": plan.counts,
         "values_ff": plan.values_ff,
-        "lsb_drawn_ff": dac["unit_ff"] * drawn_cc / (dac["total_ff"] + dac["parasitic_d_ff"] + drawn_cc),
+        "lsb_drawn_ff": dac_sizing["unit_ff"] * drawn_cc / (dac_sizing["total_ff"] + dac_sizing["parasitic_d_ff"] + drawn_cc),
     }
     _write(out / "sizing.json", json.dumps(result, indent=2) + "\n")
     text = (
@@ -42,6 +54,9 @@ def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tu
         f"of the kit's models ({gmid}, {switch_facts}) and the kit's mismatch library.\n\n"
     )
     text += sizing.report_text(result)
+    text += f"capfe_dac: D parasitic {parasitic.total_ff:.1f} fF, by net " + ", ".join(
+        f"{name} {value:.1f}" for name, value in parasitic.by_partner().items()
+    ) + " fF\n"
     text += (
         f"capfe_caps: unit {plan.unit_ff:.4f} fF ({plan.unit_side} um square), counts {plan.counts}, "
         f"C_C drawn {drawn_cc:.3f} fF, LSB with it {result['caps']['lsb_drawn_ff']:.5f} fF\n"
@@ -52,7 +67,7 @@ def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tu
 
 
 def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> None:
-    from waitcalsizer.layout import caps_layout, switch_layout
+    from waitcalsizer.layout import caps_layout, dac_layout, switch_layout
 
     result, plan = size(design, out, gmid, switch_facts)
     switch_sizes = switch_cell.sizes_from(result)
@@ -67,6 +82,12 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
         gds = out / f"{name}.gds"
         write_layout(gds)
         print(f"{design.name}: {name}: schematic {sch}, netlist {spice}, layout {gds}")
+
+    dac_plan = dac.plan(design.name, result["dac"]["side_um"])
+    drawn = dac_bench.draw(result, out, plan=dac_plan, vdd=design.vdd)
+    gds = out / f"{dac.TOP_CELL}.gds"
+    dac_layout.write(dac_plan, dac.drivers_from(result), gds)
+    print(f"{design.name}: {dac.TOP_CELL}: schematic {drawn.cell}, netlist {drawn.netlist}, layout {gds}, testbench {drawn.testbench}, deck {drawn.deck}")
 
     results = out / "results" / "capfe_caps.md"
     _write(results, tables.caps_table(design.name, plan, result["capacitance"]["cc_ff"], out / "capfe_caps.gds"))

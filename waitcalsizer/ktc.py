@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from waitcalsizer import kit, thesis
+from waitcalsizer import thesis
 from waitcalsizer.errors import ToolError
 from waitcalsizer.ngspice import RunError, parse_results, render, run_deck  # parse_results re-exported
 

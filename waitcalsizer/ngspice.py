@@ -55,7 +55,11 @@ def run_deck(deck: str, folder, names=(), ngspice: str = "ngspice", name: str = 
     for old in (name, *LOGS, *stale):
         (folder / old).unlink(missing_ok=True)
     source.write_text(deck)
+    # ngspice-45 starts two threads whatever OMP_NUM_THREADS says, so the run's copy of the kit's
+    # .spiceinit ends with the one setting that holds it to one
     shutil.copyfile(kit.spiceinit(), folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
 
     environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root().parent), PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
     start = time.perf_counter()

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from waitcalsizer import caps, thesis
+from waitcalsizer import caps, switch_cell, thesis
 from waitcalsizer.inputs import Design
 from waitcalsizer.switch import SwitchFacts
 from waitcalsizer.errors import ToolError
@@ -12,7 +12,10 @@ CODES = 1024
 ADDED_CP_FF = 500.0
 BCS_MARGIN = 0.9  # the span is divided by this for the MIM corner that lowers every capacitor
 QUANTISATION_LSB = 8
-DNL_SIGMA_LSB = 0.15  # of the MSB step
+# Sigma of the MSB step. The plan's 0.15 left the extracted capfe_dac at 0.171 in 40 samples with a
+# systematic step of 0.89 from the fringe of D to the bottom plates, and one sample under the own row's
+# 0.5, so the unit is sized for 0.125. The larger unit then gave 0.101 in the same 40 samples.
+DNL_SIGMA_LSB = 0.125
 SETTLE_SHARE = 1 / 20  # of a clock, for X through S3
 SETTLE_TO_LSB = 0.1
 NOISE_PREAMP_V = 15e-6
@@ -136,7 +139,10 @@ def s3_charge(width_um: float, length_um: float, facts: SwitchFacts, vdd: float,
 
 # THE WHOLE SIZING
 
-def size(design: Design, facts: Facts) -> dict:
+def size(design: Design, facts: Facts, pd_ff: float = 0.0) -> dict:
+    """The sizing of DESIGN, with PD_FF the parasitic capacitance of D estimated from the drawn DAC."""
+    if isinstance(pd_ff, bool) or not isinstance(pd_ff, (int, float)) or not math.isfinite(pd_ff) or pd_ff < 0:
+        raise SizingError(f"parasitic of D {pd_ff!r} fF is not a number of at least 0")
     report = {"design": design.name, "sources": facts.sources}
     every = corners(design)
     by_name = {corner.name: corner for corner in every}
@@ -196,7 +202,6 @@ def size(design: Design, facts: Facts) -> dict:
     slow = by_name[slow_name]
     allowed_s = SETTLE_SHARE / (design.clock * 1e3)
     dac = dac_unit(facts.a_mim)
-    pd_ff = 0.0  # parasitic of D, added once the DAC is drawn and extracted
     cc_ff = 0.0
     for _ in range(8):
         junction_f = max(_switch(facts, corner).junction_f_per_m for corner in every) * s3_width * 1e-6
@@ -226,6 +231,7 @@ def size(design: Design, facts: Facts) -> dict:
     }
     report["budget"] = budget
     report["dac"] = dac | {"parasitic_d_ff": pd_ff}
+    report["dac"] |= dac_driver(facts, every, design.clock, dac["unit_ff"], series_ff(cc_ff, cx_added * 1e15) + pd_ff)
     report["lsb_ff"] = lsb_ff
 
     window = budget["shares"]["window"]
@@ -361,6 +367,84 @@ def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, resid
     }
 
 
+# DAC DRIVERS
+
+DAC_BITS = CODES.bit_length() - 1
+
+
+def series_ff(first: float, second: float) -> float:
+    return first * second / (first + second)
+
+
+def dac_step(bit: int, on_ohm: float, unit_ff: float, load_ff: float) -> tuple[float, float]:
+    """Time constant in s of a step of group BIT at D, and the time constants it needs to come within SETTLE_TO_LSB.
+
+    The group's bottom plates move through ON_OHM into its own units in series with the rest of D, which is
+    the other units and LOAD_FF (C_C in series with X, and the parasitic of D)."""
+    group_f = 2**bit * unit_ff * 1e-15
+    node_f = (2**DAC_BITS * unit_ff + load_ff) * 1e-15
+    return on_ohm * group_f * (node_f - group_f) / node_f, math.log(2**bit / SETTLE_TO_LSB)
+
+
+def _device(device: switch_cell.Device) -> dict:
+    return {"w_um": device.w, "l_um": device.l, "ng": device.ng}
+
+
+def dac_driver(facts: Facts, every: list, clock_khz: float, unit_ff: float, load_ff: float) -> dict:
+    """The bottom-plate buffer of every DAC group, and the settling of its slowest step.
+
+    The buffer starts as capfe_switch's bottom-plate driver, and only its output stage is widened, in whole
+    grid steps, until the slowest step settles within SETTLE_SHARE of a clock at the slowest corner.
+    """
+    slow_name, slow_ohm_sq = worst({corner.name: _switch(facts, corner).resistance_ohm_sq for corner in every})
+    allowed_s = SETTLE_SHARE / (clock_khz * 1e3)
+    out_n, out_p = switch_cell.DRIVER_OUT_N, switch_cell.DRIVER_OUT_P
+
+    # The switch facts are taken at VGS = VDD/2, so they overstate the driver's resistance, whose gate sees
+    # the full supply. The output PMOS keeps capfe_switch's ratio of twice the NMOS width, which makes the
+    # rising and falling edges alike, so one resistance stands for both.
+    def slowest(width: float) -> tuple[int, float, float, float]:
+        on_ohm = slow_ohm_sq * out_n.l / width
+        steps = {bit: dac_step(bit, on_ohm, unit_ff, load_ff) for bit in range(DAC_BITS)}
+        bit = max(steps, key=lambda key: steps[key][0] * steps[key][1])
+        return bit, on_ohm, *steps[bit]
+
+    width = out_n.w
+    bit, on_ohm, tau, count = slowest(width)
+    if tau * count > allowed_s:
+        # whole fingers of at most FINGER_MAX_UM on the grid, so the PMOS at the same ratio splits too
+        grid = caps.kit.rule("grid")
+        needed = out_n.w * tau * count / allowed_s
+        fingers = math.ceil(needed / switch_cell.FINGER_MAX_UM - 1e-9)
+        finger = math.ceil(needed / fingers / grid - 1e-9) * grid
+        width = round(fingers * finger, 6)
+        bit, on_ohm, tau, count = slowest(width)
+        ratio = round(out_p.w / out_n.w)
+        out_n = switch_cell.Device(out_n.model, width, out_n.l, fingers)
+        p_width = round(ratio * width, 6)
+        out_p = switch_cell.Device(out_p.model, p_width, out_p.l, switch_cell.fingers(out_p.model, p_width))
+
+    return {
+        "driver": {
+            "in_n": _device(switch_cell.DRIVER_IN_N),
+            "in_p": _device(switch_cell.DRIVER_IN_P),
+            "out_n": _device(out_n),
+            "out_p": _device(out_p),
+        },
+        "driver_settling": {
+            "corner": slow_name,
+            "on_resistance_kohm": on_ohm / 1e3,
+            "load_ff": load_ff,
+            "worst_bit": bit,
+            "time_constant_ns": tau * 1e9,
+            "time_constants_needed": count,
+            "settle_ns": tau * count * 1e9,
+            "allowed_ns": allowed_s * 1e9,
+            "widened": width != switch_cell.DRIVER_OUT_N.w,
+        },
+    }
+
+
 # REPORT
 
 def report_text(sizing: dict) -> str:
@@ -373,6 +457,9 @@ def report_text(sizing: dict) -> str:
     s3 = sizing["s3"]
     dac = sizing["dac"]
     codes = sizing["codes"]
+    driver = dac["driver"]
+    settling = dac["driver_settling"]
+    parasitic = "estimated from the drawn geometry and the kit's layer table" if dac["parasitic_d_ff"] else "none given"
     lines = [
         f"Sizing of {sizing['design']}",
         "",
@@ -394,7 +481,13 @@ def report_text(sizing: dict) -> str:
         "",
         f"LSB {sizing['lsb_ff']:.5f} fF, C_C {capacitance['cc_ff']:.3f} fF",
         f"DAC unit {dac['unit_ff']:.3f} fF ({dac['side_um']:.3f} um square), MSB step sigma {dac['msb_sigma_lsb']:.3f} LSB, "
-        f"1024 units {dac['total_ff'] / 1000:.3f} pF, D parasitic {dac['parasitic_d_ff']:.1f} fF (not yet extracted)",
+        f"1024 units {dac['total_ff'] / 1000:.3f} pF, D parasitic {dac['parasitic_d_ff']:.1f} fF ({parasitic})",
+        f"DAC driver, output NMOS {driver['out_n']['w_um']}/{driver['out_n']['l_um']} um, output PMOS "
+        f"{driver['out_p']['w_um']}/{driver['out_p']['l_um']} um, input {driver['in_n']['w_um']}/{driver['in_n']['l_um']} and "
+        f"{driver['in_p']['w_um']}/{driver['in_p']['l_um']} um{' (output widened)' if settling['widened'] else ''}",
+        f"  slowest step b{settling['worst_bit']} at {settling['corner']}: {settling['on_resistance_kohm']:.2f} kohm, "
+        f"tau {settling['time_constant_ns']:.2f} ns, {settling['time_constants_needed']:.1f} tau, "
+        f"{settling['settle_ns']:.0f} of {settling['allowed_ns']:.0f} ns",
         f"Codes: reset {codes['reset']}, calibration window {codes['window_low']} to {codes['window_high']} ({codes['convention']})",
         "",
         f"S3 W/L {s3['w_um']}/{s3['l_um']} um: settling at {s3['settling_corner']}, {s3['on_resistance_kohm']:.2f} kohm, "

@@ -13,9 +13,9 @@ import numpy as np
 from scipy.optimize import brentq
 from spicelib import RawRead
 
-from waitcalsizer import devices, kit, switch, switch_cell, tables, thesis
+from waitcalsizer import devices, switch, switch_cell, tables, thesis
 from waitcalsizer.ngspice import NUMBER, RunError, render, run_deck
-from waitcalsizer.sizing import SizingError, worst
+from waitcalsizer.sizing import worst
 from waitcalsizer.errors import ToolError
 
 REPOSITORY = Path(__file__).resolve().parent.parent

@@ -1,11 +1,9 @@
 import math
 from dataclasses import dataclass
 
-import jinja2
-
 from waitcalsizer import caps, kit
+from waitcalsizer import schematic as schematic_text
 from waitcalsizer.layout import mim, mos
-from waitcalsizer.schematic import TEMPLATES
 from waitcalsizer.errors import ToolError
 
 NMOS = "sg13_hv_nmos"
@@ -158,44 +156,13 @@ def sizes_from(sizing: dict) -> SwitchSizes:
 
 # SCHEMATIC
 
-# pin points of the kit's xschem symbols
-SYMBOL_PINS = {
-    NMOS: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    PMOS: {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
-}
-
-
-def _text(value: float) -> str:
-    return f"{value:.3f}".rstrip("0").rstrip(".")
-
-
 def schematic(sizes: SwitchSizes) -> str:
-    devices = []
-    for index, (name, device, nets) in enumerate(sizes.instances()):
-        x, y = (index % 5) * 200, (index // 5) * 200
-        pins = SYMBOL_PINS[device.model]
-        devices.append(
-            {
-                "name": name,
-                "symbol": device.model,
-                "x": x,
-                "y": y,
-                "w": _text(device.w),
-                "l": _text(device.l),
-                "ng": device.ng,
-                "labels": [
-                    {"key": key.lower(), "x": x + pins[key][0], "y": y + pins[key][1], "net": nets[key]} for key in "DGSB"
-                ],
-            }
-        )
+    devices = schematic_text.mos_entries(sizes.instances(), columns=5)
     pins = [
         {"name": port, "symbol": "ipin" if port in INPUTS else "opin" if port in OUTPUTS else "iopin"}
         for port in PORTS
     ]
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
-    )
-    return environment.get_template("capfe_switch.sch.j2").render(
+    return schematic_text.environment().get_template("capfe_switch.sch.j2").render(
         devices=devices,
         pins=pins,
         hold={"name": "CH", "x": 0, "y": (len(devices) // 5 + 1) * 200, "side": f"{sizes.hold_side_um:.3f}",

@@ -1,19 +1,18 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
 
-from waitcalsizer import kit
-from waitcalsizer.caps import DUMMY, NETS
+from waitcalsizer import caps, dac, kit
+from waitcalsizer.caps import DUMMY
 from waitcalsizer.errors import ToolError
 
-# groups by bottom-plate net, and the top-plate net that each must have
-GROUP_OF_BOTTOM = {bottom: group for group, (bottom, _) in NETS.items() if group != DUMMY}
-TOP_OF_GROUP = {group: top for group, (_, top) in NETS.items()}
-GROUND = NETS[DUMMY][0]
+# plate nets of each array cell, group: (bottom, top)
+TABLES = {"capfe_caps": caps.NETS, dac.TOP_CELL: dac.NETS}
+GROUND = caps.NETS[DUMMY][0]
 
 CENTROID_LIMIT = 1.0  # pitches
 GRID_TOLERANCE = 0.02  # share of a pitch
@@ -39,20 +38,23 @@ class UnreadableInput(ToolError):
     pass
 
 
+class UnknownArray(UnreadableInput):
+    pass
+
+
 @dataclass
 class Unit:
     x: float  # um, centre of the MIM
     y: float
     bottom: str
     top: str
+    array: str = "capfe_caps"  # whose net table names the groups
 
     @property
     def group(self) -> str | None:
-        if self.bottom == GROUND and self.top == GROUND:
-            return DUMMY
-        group = GROUP_OF_BOTTOM.get(self.bottom)
-        if group is not None and self.top == TOP_OF_GROUP[group]:
-            return group
+        for group, nets in TABLES[self.array].items():
+            if (self.bottom, self.top) == nets:
+                return group
         return None
 
 
@@ -122,7 +124,25 @@ def read_units(gds: Path, cell_name: str) -> list[Unit]:
                 _net_name(extractor.probe_net(regions["MIM"], point)),
             )
         )
-    return units
+    return _named(path, cell_name, units)
+
+
+def _named(path: Path, cell_name: str, units: list[Unit]) -> list[Unit]:
+    """UNITS with the net table of CELL_NAME, or for a cell of another name the one table that names most of them."""
+    if cell_name in TABLES:
+        array = cell_name
+    elif not units:
+        return units
+    else:
+        named = {array: sum(replace(unit, array=array).group not in (None, DUMMY) for unit in units) for array in TABLES}
+        most = max(named.values())
+        best = [array for array, count in named.items() if count == most]
+        if most == 0 or len(best) > 1:
+            raise UnknownArray(
+                f"{path}: cell {cell_name} is none of {', '.join(TABLES)}, and no one net table names its units"
+            )
+        array = best[0]
+    return [replace(unit, array=array) for unit in units]
 
 
 # GRID
@@ -182,7 +202,8 @@ def check(units: list[Unit]) -> Result:
         counts[unit.group] = counts.get(unit.group, 0) + 1
     summary = ", ".join(f"{group} {count}" for group, count in sorted(counts.items(), key=lambda item: str(item[0])) if group)
     result.lines.append(
-        f"units: {len(units)} on a {columns} x {rows} grid, pitch {columns_axis[1]:.3f} x {rows_axis[1]:.3f} um ({summary})"
+        f"units: {len(units)} with the nets of {units[0].array} on a {columns} x {rows} grid, "
+        f"pitch {columns_axis[1]:.3f} x {rows_axis[1]:.3f} um ({summary})"
     )
 
     # groups
@@ -231,6 +252,8 @@ def run(gds, cell_name: str) -> tuple[int, list[str]]:
     """Exit code and report lines: 0 pass, 1 failed check, 2 unreadable input."""
     try:
         units = read_units(Path(gds), cell_name)
+    except UnknownArray as error:
+        return 2, [str(error), f"array check FAIL: unknown array ({error})"]
     except UnreadableInput as error:
         return 2, [str(error), f"array check FAIL: unreadable input ({error})"]
     except kit.KitError as error:
@@ -244,10 +267,10 @@ def run(gds, cell_name: str) -> tuple[int, list[str]]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m waitcalsizer.checks.arrays",
-        description="Dummy ring and common centroid of the MIM arrays in a GDS cell.",
+        description="Dummy ring and common centroid of the MIM array of capfe_caps or capfe_dac in a GDS cell.",
     )
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", required=True, help="cell to check, for example capfe_caps")
+    parser.add_argument("--cell", required=True, help="cell to check, capfe_caps or capfe_dac")
     arguments = parser.parse_args(argv)
     code, lines = run(arguments.gds, arguments.cell)
     print("\n".join(lines))

@@ -65,18 +65,24 @@ def _track_pitch() -> float:
     return max(_wire() + kit.rule("Mn_b"), _via() + kit.rule("Vn_b"))
 
 
-def floorplan(plan: CapsPlan) -> Floorplan:
-    side = plan.unit_side
+def column_pitch(side: float) -> tuple[db.DBox, float]:
+    """Top plate of a square unit of SIDE and the least pitch of its columns."""
     mim.check_size(side, side)
     plate = mim.top_plate(side, side, mim.landing())
-    enclosure = kit.rule("Mim_c")
-    metal_space = max(kit.rule("Mn_b"), kit.rule("Mn_e"))
     pitch_x = max(
         plate.width() + kit.rule("TM1_b"),
-        side + 2 * enclosure + metal_space,
+        side + 2 * kit.rule("Mim_c") + max(kit.rule("Mn_b"), kit.rule("Mn_e")),
         side + kit.rule("Mim_b"),
         (side + plate.width()) / 2 + kit.rule("Mim_e"),
     )
+    return plate, pitch_x
+
+
+def floorplan(plan: CapsPlan) -> Floorplan:
+    side = plan.unit_side
+    plate, pitch_x = column_pitch(side)
+    enclosure = kit.rule("Mim_c")
+    metal_space = max(kit.rule("Mn_b"), kit.rule("Mn_e"))
     # gap under a row: the cuts of every slot, clear of the MIMs above and below, then the tab end and the plate below
     gap = via4_to_mim() + (len(SLOTS) - 1) * _track_pitch() + _via()
     gap += kit.rule("Mn_c1") + kit.rule("Mn_b") + enclosure

@@ -1,22 +1,11 @@
-import math
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from waitcalsizer import kit
-from waitcalsizer.layout import mim, mos
-from waitcalsizer.layout.canvas import Canvas, via4_to_mim, write_gds
+from waitcalsizer.layout import mim, mos, routing
+from waitcalsizer.layout.canvas import via4_to_mim, write_gds
 from waitcalsizer.layout.guard import guard_ring, least_gap
 from waitcalsizer.layout.mim import snap
 from waitcalsizer.switch_cell import TOP_CELL, Device, SwitchSizes
-
-# via: (cut size rule, lower metal, upper metal)
-VIAS = {
-    "Via1": ("V1_a", "Metal1", "Metal2"),
-    "Via2": ("Vn_a", "Metal2", "Metal3"),
-    "Via3": ("Vn_a", "Metal3", "Metal4"),
-    "Via4": ("Vn_a", "Metal4", "Metal5"),
-}
 
 
 TIED = ("NV", "NR1", "NR2", "NS1", "NS2")  # NMOS whose source is VSS
@@ -26,135 +15,18 @@ class LayoutError(mos.LayoutError):
     pass
 
 
-# RULE DISTANCES
-
-def _cut(via: str) -> float:
-    return kit.rule(VIAS[via][0])
-
-
-def _endcap() -> float:
-    return max(kit.rule("V1_c1"), kit.rule("Vn_c1"), kit.rule("Mn_c1"))
-
-
-def _wire() -> float:
-    return snap(max(kit.rule("Mn_a"), _cut("Via2") + 2 * kit.rule("Mn_c")), up=True)
-
-
-def _pad() -> float:
-    """Side of a square landing that holds a cut with endcaps all round and meets the metal's least area."""
-    return snap(max(_cut("Via2") + 2 * _endcap(), math.sqrt(kit.rule("Mn_d"))), up=True)
-
-
-def _pitch() -> float:
-    return snap(max(_wire() + kit.rule("Mn_b"), _cut("Via2") + kit.rule("Vn_b")), up=True)
-
-
-def _device_gap() -> float:
-    return snap(kit.rule("M1_b") + kit.rule("Mn_b"), up=True)
-
-
-def _wide_space() -> float:
-    # the C_H bottom plate is wide metal, so its neighbours keep the wide-metal space
-    return max(kit.rule("Mn_b"), kit.rule("Mn_e"))
-
-
-# DRAWING
-
-class _Canvas(Canvas):
-    def square(self, layer: str, x: float, y: float, side: float) -> None:
-        half = snap(side / 2, up=True)
-        self.box(layer, db.DBox(x - half, y - half, x + half, y + half))
-
-    def via(self, via: str, x: float, y: float) -> None:
-        self.square(via, x, y, _cut(via))
-
-    def vertical(self, x0: float, x1: float, y0: float, y1: float, layer: str = "Metal2") -> None:
-        """A wire over the cuts at (x0 or x1, y0) and (x0 or x1, y1), endcaps included."""
-        half, reach = _wire() / 2, _cut("Via2") / 2 + _endcap()
-        left, right = min(x0, x1), max(x0, x1)
-        self.box(layer, db.DBox(left - half, min(y0, y1) - reach, right + half, max(y0, y1) + reach))
-
-    def horizontal(self, y: float, x0: float, x1: float, layer: str = "Metal3") -> None:
-        half, reach = _wire() / 2, _cut("Via2") / 2 + _endcap()
-        self.box(layer, db.DBox(min(x0, x1) - reach, y - half, max(x0, x1) + reach, y + half))
-
-    def stack(self, x: float, y: float, first: str, last: str) -> None:
-        """Cuts from metal FIRST up to metal LAST at one point, with a square landing on every metal between."""
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        metals = order[order.index(first): order.index(last) + 1]
-        for lower, upper in zip(metals, metals[1:]):
-            via = next(name for name, (_, below, above) in VIAS.items() if below == lower and above == upper)
-            self.via(via, x, y)
-        for metal in metals[1:-1]:
-            self.square(metal, x, y, _pad())
-
-
-@dataclass(frozen=True)
-class _Placed:
-    device: mos.Mos
-    trans: db.DTrans
-
-    @property
-    def bbox(self) -> db.DBox:
-        return self.device.cell.dbbox().transformed(self.trans)
-
-    def local(self, key: str) -> db.DPoint:
-        """Via point of terminal KEY in the device's own coordinates."""
-        terminal = self.device.terminals[key]
-        if key == "G":
-            centre = terminal.box.center()
-            return db.DPoint(snap(centre.x), snap(centre.y))
-        strip = terminal.shapes[1] if len(terminal.shapes) > 1 else terminal.shapes[0]
-        return db.DPoint(snap(strip.center().x), snap(self.device.activ.center().y))
-
-    def point(self, key: str) -> db.DPoint:
-        return self.trans * self.local(key)
-
-    def piece(self, key: str) -> db.DBox:
-        return self.device.terminals[key].box.transformed(self.trans)
-
-
-def _place(canvas: _Canvas, device: mos.Mos, x: float, y: float, mirror: bool = False, keys: str = "GSD") -> _Placed:
-    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-    canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
-    placed = _Placed(device, trans)
-
-    # Via1 on the gate pad and on the diffusion columns that are routed
-    height = _cut("Via1") + 2 * kit.rule("V1_c1")
-    width = _cut("Via1") + 2 * kit.rule("V1_c")
-    for key in keys:
-        point = placed.point(key)
-        if key != "G":
-            canvas.box("Metal1", db.DBox(point.x - width / 2, point.y - height / 2, point.x + width / 2, point.y + height / 2))
-        canvas.via("Via1", point.x, point.y)
-    return placed
-
-
 def _draw_mos(layout: db.Layout, device: Device) -> mos.Mos:
     return mos.draw(layout, device.model, device.w, device.l, device.ng)
-
-
-def _union(boxes) -> db.DBox:
-    total = db.DBox()
-    for box in boxes:
-        total += box
-    return total
-
-
-def _tie(canvas: _Canvas, placed: _Placed, rail: db.DBox) -> None:
-    """Metal1 from the source column of PLACED straight down to the ring side RAIL."""
-    source = placed.piece("S")
-    canvas.box("Metal1", db.DBox(source.left, rail.bottom, source.right, source.top))
 
 
 def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     if layout.cell(TOP_CELL) is not None:
         raise LayoutError(f"the layout already holds a cell {TOP_CELL}")
     top = layout.create_cell(TOP_CELL)
-    canvas = _Canvas(layout, top)
+    canvas = routing.RoutingCanvas(layout, top)
     units = mos.Units(layout)
-    gap = _device_gap()
-    pitch = _pitch()
+    gap = routing.device_gap()
+    pitch = routing.pitch()
 
     # COLUMNS
     # (NMOS name, size, mirrored, PMOS name, size, terminal that lines up the pair)
@@ -176,24 +48,24 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
         left, right = n_box.left, n_box.right
         if p_name:
             p_device = _draw_mos(layout, p_size)
-            shift = _Placed(n_device, db.DTrans()).local(align).x - _Placed(p_device, db.DTrans()).local(align).x
+            shift = routing.Placed(n_device, db.DTrans()).local(align).x - routing.Placed(p_device, db.DTrans()).local(align).x
             left = min(left, p_device.cell.dbbox().left + shift)
             right = max(right, p_device.cell.dbbox().right + shift)
         origin = snap(cursor - left)
-        nmos[n_name] = _place(canvas, n_device, origin, 0.0, mirror, "GD" if n_name in TIED else "GSD")
+        nmos[n_name] = routing.place(canvas, n_device, origin, 0.0, mirror, "GD" if n_name in TIED else "GSD")
         if p_name:
             pmos[p_name] = p_device
             pmos_x[p_name] = snap(origin + shift)
         cursor = origin + right + gap
 
     # SUBSTRATE RING
-    n_box = _union(placed.bbox for placed in nmos.values())
+    n_box = routing.union(placed.bbox for placed in nmos.values())
     canvas.box("ThickGateOx", n_box)
     substrate = guard_ring(layout, n_box, "substrate")
     top.insert(db.DCellInstArray(substrate.cell.cell_index(), db.DTrans()))
     bottom_rail = substrate.metal[0]
     for name in TIED:
-        _tie(canvas, nmos[name], bottom_rail)
+        routing.tie(canvas, nmos[name], bottom_rail)
 
     # CHANNEL
     low = snap(substrate.outer.top + pitch / 2, up=True)
@@ -206,13 +78,13 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     p_bottom = min(device.cell.dbbox().bottom for device in pmos.values())
     ring_gap = least_gap(units) * layout.dbu
     row = snap(well_bottom + kit.rule("NW_e") + ring_width + ring_gap - p_bottom, up=True)
-    p_placed = {name: _place(canvas, device, pmos_x[name], row, keys="GD") for name, device in pmos.items()}
-    p_box = _union(placed.bbox for placed in p_placed.values())
+    p_placed = {name: routing.place(canvas, device, pmos_x[name], row, keys="GD") for name, device in pmos.items()}
+    p_box = routing.union(placed.bbox for placed in p_placed.values())
     canvas.box("ThickGateOx", p_box)
     well = guard_ring(layout, p_box, "well")
     top.insert(db.DCellInstArray(well.cell.cell_index(), db.DTrans()))
     for placed in p_placed.values():
-        _tie(canvas, placed, well.metal[0])
+        routing.tie(canvas, placed, well.metal[0])
 
     # RST
     gates = [nmos[name].point("G") for name in ("SV", "S3", "SD")]
@@ -264,18 +136,18 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     vref = exits["VREF"]
     rail_y = snap(bottom_rail.center().y)
     stack_x = snap(nmos["NV"].point("G").x + 2 * pitch)
-    mim_x = snap(vref.x + island_side / 2 + _wide_space() + kit.rule("Mim_c"), up=True)
-    mim_y = snap(rail_y + _cut("Via4") / 2 + via4_to_mim(), up=True)
+    mim_x = snap(vref.x + island_side / 2 + routing.wide_space() + kit.rule("Mim_c"), up=True)
+    mim_y = snap(rail_y + routing.cut("Via4") / 2 + via4_to_mim(), up=True)
     unit = mim.unit(layout, side, side)
     top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(mim_x, mim_y)))
     plate = mim.top_plate(side, side).moved(db.DVector(mim_x, mim_y))
     bottom = mim.bottom_plate(side, side).moved(db.DVector(mim_x, mim_y))
 
     # bottom plate to VSS, down to the substrate ring under NV
-    if not bottom.left + _pad() / 2 <= stack_x <= bottom.right - _pad() / 2:
+    if not bottom.left + routing.pad() / 2 <= stack_x <= bottom.right - routing.pad() / 2:
         raise LayoutError(f"C_H of {side} um does not reach over the VCM NMOS for its VSS tie")
     canvas.stack(stack_x, rail_y, "Metal1", "Metal5")
-    tab = snap(_pad() / 2, up=True)
+    tab = snap(routing.pad() / 2, up=True)
     canvas.box("Metal5", db.DBox(stack_x - tab, rail_y - tab, stack_x + tab, bottom.bottom + tab))
 
     # top plate to VREF, through a Metal5 island left of the bottom plate

@@ -7,7 +7,7 @@ K {}
 V {}
 S {}
 E {}
-T {capfe_switch: S3, S_D and S_V, the Cr and Cs bottom-plate drivers, the VCM divider and C_H 19.835 um square (593.3 fF against C_X 593.3 fF)} 0 -160 0 0 0.4 0.4 {}
+T {capfe_switch: S3, S_D and S_V, the Cr and Cs bottom-plate drivers, the VCM divider and C_H 19.835 um square (593.3 fF against C_X 593.5 fF)} 0 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=RST}

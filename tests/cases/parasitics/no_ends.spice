@@ -1,0 +1,4 @@
+* a netlist cut short before its .ends
+.subckt cell N A
+C0 N__label0xt1 A 2f
+C1 N A 1f

@@ -33,11 +33,13 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | `make` | sizes and draws capfe90 (`make draw DESIGN=capfe26` for the other pair) |
 | `make designs` | sizes and draws both designs, with the capfe_caps table in build/NAME/results/ |
 | `make results` | runs the benches of capfe_switch on both designs and writes their tables to build/NAME/results/ (listed comparisons that fail are recorded there and do not stop make) |
-| `make schematics` | refreshes the committed schematics in xschem/NAME/ and the result tables in doc/results/NAME/ from the build |
+| `make schematics` | refreshes the committed schematics, symbols and testbenches in xschem/NAME/, the result tables in doc/results/NAME/ and doc/sizing_capfe90.txt from the build |
 | `make test` | builds both designs and their result tables, then runs pytest |
 | `make signoff` | `signoff run` on both configurations |
 | `make gmid`, `make switch` | the device data that the sizing reads |
 | `make ktc`, `make mismatch`, `make injection`, `make switch-benches` | studies outside CI: the kT/C study, the Monte Carlo check of the Pelgrom terms, S3's charge against equation 4.1, and the benches of capfe_switch |
+| `make dac-steps`, `make dac-timing` | studies outside CI on the extracted capfe_dac (build/extracted/capfe_dac.spice): the dac bench at a ten times smaller step, and 23 clocks of SAR codes at two steps |
+| `make extracted-fixture` | refreshes tests/fixtures/extracted/capfe_dac_d.json, signoff's extraction of D, against which the tests hold the sizing's estimate |
 
 ## Repository
 
@@ -46,7 +48,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | waitcalsizer/ | the package: inputs, device data, sizing, the thesis's bookkeeping, schematic writer and templates, layout primitives and generators, own checks, benches |
 | benches/ | ngspice deck templates of the device data, the studies and the cell benches |
 | designs/ | input files capfe90.toml and capfe26.toml |
-| xschem/ | generated schematics, committed, one folder per design |
+| xschem/ | generated schematics, symbols and testbenches, committed, one folder per design |
 | signoff/ | the signoff configurations, the locked limits copies and the pending list |
 | doc/ | design notes, the sizing report of capfe90 and the table of review findings |
 | tests/ | cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches of planted faults) |
