@@ -27,6 +27,7 @@ def test_reads_every_result(tmp_path):
     [
         ("echo 'a_v = 1'; exit 1", "exited with 1"),
         ("echo 'a_v = 1'; echo warning >&2", "wrote to stderr"),
+        ("echo 'a_v = 1'; echo 'Note: Starting dynamic gmin stepping' >&2; echo 'Warning: Dynamic gmin stepping failed' >&2", "gmin stepping failed"),
         ("echo 'a_v = 1'; echo 'Error: no such vector'", "reported"),
         ("echo 'b_v = 1'", "a_v is missing"),
         ("echo 'a_v = 1'; echo 'a_v = 2'", "printed 2 times"),
@@ -49,3 +50,13 @@ def test_a_missing_program_fails(tmp_path):
 def test_a_real_run(tmp_path):
     deck = "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho \"vb_v = $&v(b)\"\n.endc\n.end\n"
     assert ngspice.run_deck(deck, tmp_path / "run", ["vb_v"]).values["vb_v"] == pytest.approx(1.0)
+
+
+def test_notes_of_a_stepped_operating_point_pass(tmp_path):
+    body = (
+        "echo 'Note: Starting dynamic gmin stepping' >&2; echo 'Note: Dynamic gmin stepping completed' >&2; "
+        "echo 'Note: Starting spice3 gmin stepping' >&2; echo 'Note: spice3 gmin stepping completed' >&2; "
+        "echo 'Note: Starting source stepping' >&2; echo 'Note: source stepping completed' >&2; echo 'a_v = 1'"
+    )
+    run = ngspice.run_deck("* title\n.end\n", tmp_path / "run", ["a_v"], ngspice=fake(tmp_path, body))
+    assert run.values == {"a_v": 1.0}

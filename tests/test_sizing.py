@@ -148,45 +148,6 @@ def test_missing_corner_fails():
         sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, switch=partial))
 
 
-def offset_mv(pair, load):
-    # sigma of the pair and of the load referred to the input through gm_load / gm_pair, both per device
-    branch = 20e-6
-    width_pair = branch / pair.current_per_width
-    width_load = branch / load.current_per_width
-    ratio = load.gm_id / pair.gm_id
-    return 1e3 * math.sqrt(
-        2 * (7e-3 / math.sqrt(width_pair * pair.length_um)) ** 2 + 2 * (ratio * 4.5e-3 / math.sqrt(width_load * load.length_um)) ** 2
-    )
-
-
-def test_pair_is_the_shortest_meeting_the_offset_target(capfe90):
-    comparator = capfe90["comparator"]
-    # the load takes the longest table length up to 5 um
-    assert comparator["load_l_um"] == 5.0
-    short, long = FACTS.pair_n
-    assert offset_mv(short, FACTS.load_p[1]) > 1.5 > offset_mv(long, FACTS.load_p[1])
-    assert comparator["pair_l_um"] == 2.0
-    assert comparator["offset_sigma_mv"] == pytest.approx(offset_mv(long, FACTS.load_p[1]), rel=1e-9)
-    assert comparator["offset_target_met"]
-
-
-def test_pair_choice_does_not_depend_on_the_order_of_lengths():
-    reordered = dataclasses.replace(FACTS, pair_n=tuple(reversed(FACTS.pair_n)), load_p=tuple(reversed(FACTS.load_p)))
-    result = sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), reordered)
-    assert result["comparator"]["pair_l_um"] == 2.0 and result["comparator"]["load_l_um"] == 5.0
-
-
-def test_offset_target_just_missed(monkeypatch):
-    # a target just under the long pair's offset leaves no length meeting it: the lowest offset is kept and flagged
-    long_offset = offset_mv(FACTS.pair_n[1], FACTS.load_p[1]) * 1e-3
-    monkeypatch.setattr(sizing, "OFFSET_TARGET_V", long_offset * 0.999)
-    result = sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), FACTS)
-    assert not result["comparator"]["offset_target_met"]
-    assert result["comparator"]["pair_l_um"] == 2.0
-    monkeypatch.setattr(sizing, "OFFSET_TARGET_V", long_offset * 1.001)
-    assert sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), FACTS)["comparator"]["offset_target_met"]
-
-
 def test_no_gmid_facts_fail():
     with pytest.raises(SizingError, match="gm/ID"):
         sizing.size(inputs.load(ROOT / "designs" / "capfe90.toml"), dataclasses.replace(FACTS, pair_n=()))

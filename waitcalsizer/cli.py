@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables
+from waitcalsizer import caps, cmp_cell, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables
 from waitcalsizer.errors import ToolError
 
 
@@ -67,7 +67,7 @@ def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tu
 
 
 def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> None:
-    from waitcalsizer.layout import caps_layout, dac_layout, switch_layout
+    from waitcalsizer.layout import caps_layout, cmp_layout, dac_layout, switch_layout
 
     result, plan = size(design, out, gmid, switch_facts)
     switch_sizes = switch_cell.sizes_from(result)
@@ -88,6 +88,15 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
     gds = out / f"{dac.TOP_CELL}.gds"
     dac_layout.write(dac_plan, dac.drivers_from(result), gds)
     print(f"{design.name}: {dac.TOP_CELL}: schematic {drawn.cell}, netlist {drawn.netlist}, layout {gds}, testbench {drawn.testbench}, deck {drawn.deck}")
+
+    cmp_schematic = out / "xschem" / f"{cmp_cell.TOP_CELL}.sch"
+    cmp_symbol = cmp_schematic.with_suffix(".sym")
+    _write(cmp_schematic, cmp_cell.schematic())
+    _write(cmp_symbol, cmp_cell.symbol())
+    cmp_netlist = schematic.netlist(cmp_schematic, out / "spice")
+    cmp_gds = out / f"{cmp_cell.TOP_CELL}.gds"
+    cmp_layout.write(cmp_gds)
+    print(f"{design.name}: {cmp_cell.TOP_CELL}: schematic {cmp_schematic}, symbol {cmp_symbol}, netlist {cmp_netlist}, layout {cmp_gds}")
 
     results = out / "results" / "capfe_caps.md"
     _write(results, tables.caps_table(design.name, plan, result["capacitance"]["cc_ff"], out / "capfe_caps.gds"))

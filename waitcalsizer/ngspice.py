@@ -19,6 +19,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 FAULT_LINE = re.compile(r"\berror\b|failed|no such|not a valid|ignored|too small|singular|abort", re.IGNORECASE)
 LOGS = ("ngspice.log", "ngspice.err")
+# the notes of an operating point that converged by gmin or source stepping; a failed step says so otherwise
+STEPPING_NOTE = re.compile(
+    r"^Note: (Starting (dynamic |spice3 |true )?(gmin|source) stepping|((dynamic|spice3|true) )?(gmin|source) stepping completed)$",
+    re.IGNORECASE,
+)
 
 
 class RunError(ToolError, RuntimeError):
@@ -76,8 +81,9 @@ def run_deck(deck: str, folder, names=(), ngspice: str = "ngspice", name: str = 
     if process.returncode != 0:
         output = _first_lines(process.stderr or process.stdout)
         raise RunError(f"{source}: ngspice exited with {process.returncode}: {output}")
-    if process.stderr.strip():
-        raise RunError(f"{source}: ngspice wrote to stderr: {_first_lines(process.stderr)}")
+    unexpected = [line for line in process.stderr.splitlines() if line.strip() and not STEPPING_NOTE.match(line.strip())]
+    if unexpected:
+        raise RunError(f"{source}: ngspice wrote to stderr: {_first_lines(chr(10).join(unexpected))}")
     faults = [line.strip() for line in process.stdout.splitlines() if FAULT_LINE.search(line)]
     if faults:
         raise RunError(f"{source}: ngspice reported: {'; '.join(faults[:3])}")

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from waitcalsizer import caps, switch_cell, thesis
+from waitcalsizer import caps, cmp_cell, switch_cell, thesis
 from waitcalsizer.inputs import Design
 from waitcalsizer.switch import SwitchFacts
 from waitcalsizer.errors import ToolError
@@ -12,7 +12,7 @@ CODES = 1024
 ADDED_CP_FF = 500.0
 BCS_MARGIN = 0.9  # the span is divided by this for the MIM corner that lowers every capacitor
 QUANTISATION_LSB = 8
-# Sigma of the MSB step. The plan's 0.15 left the extracted capfe_dac at 0.171 in 40 samples with a
+# Sigma of the MSB step. A unit sized for 0.15 left the extracted capfe_dac at 0.171 in 40 samples with a
 # systematic step of 0.89 from the fringe of D to the bottom plates, and one sample under the own row's
 # 0.5, so the unit is sized for 0.125. The larger unit then gave 0.101 in the same 40 samples.
 DNL_SIGMA_LSB = 0.125
@@ -24,11 +24,16 @@ SUPPLY_A = 100e-6
 PREAMP_MAX_A = 40e-6
 PAIR_GM_ID = 15.0  # 1/V, moderate inversion for the NMOS input pair
 LOAD_GM_ID = 8.0  # 1/V, the PMOS mirror nearer strong inversion, so it adds less noise and offset
-OFFSET_TARGET_V = 1.5e-3  # sigma of the preamplifier, under the stretch row's 2 mV
-LOAD_LENGTH_MAX_UM = 5.0
 VCM_MAX_A = 5e-6
 GAMMA = 2 / 3  # thermal noise factor of a long channel
 SIGMA = 3
+STEP_LSB = 0.5  # the least step at X the comparator must resolve
+CHARGE_GAIN_FLOOR = 3.0  # PRE's move for STEP_LSB over the latch's rms noise
+# Latch figures of the comparator study in build/cmpwork, from transient noise with the latch's channel noise
+# added by hand and from its decision runs. The comparator bench measures them again.
+LATCH_NOISE_V = 1.85e-3  # rms at the latch input, worst at ff_hot
+LATCH_OFFSET_V = 0.28e-3  # the latch's own offset from a probit fit, worst at ff_hot
+HOLD_STEP_V = 75.6e-3  # HOLD below PRE once MH has opened, worst at ff_hot with C_X + 500 fF
 
 
 class SizingError(ToolError, ValueError):
@@ -147,47 +152,13 @@ def size(design: Design, facts: Facts, pd_ff: float = 0.0) -> dict:
     every = corners(design)
     by_name = {corner.name: corner for corner in every}
 
-    # comparator: mirror load at its longest table length up to LOAD_LENGTH_MAX_UM, input pair at the
-    # shortest length whose offset meets OFFSET_TARGET_V
-    if not facts.pair_n or not facts.load_p:
-        raise SizingError("no gm/ID facts for the input pair or the load")
-    loads = [entry for entry in facts.load_p if entry.length_um <= LOAD_LENGTH_MAX_UM] or [facts.load_p[0]]
-    load = max(loads, key=lambda entry: entry.length_um)
-    preamp_a = PREAMP_MAX_A
-    branch_a = preamp_a / 2
-    choices = [_pair(entry, load, branch_a, facts) for entry in sorted(facts.pair_n, key=lambda entry: entry.length_um)]
-    meeting = [choice for choice in choices if choice["offset_sigma"] <= OFFSET_TARGET_V]
-    chosen = meeting[0] if meeting else min(choices, key=lambda choice: choice["offset_sigma"])
-    pair = chosen["pair"]
-    width_pair, width_load = chosen["width_pair"], chosen["width_load"]
-    gm_pair, gm_load = chosen["gm_pair"], chosen["gm_load"]
-    gain, offset_sigma = chosen["gain"], chosen["offset_sigma"]
-    hot_k = thesis.kelvin(design.temp_max)
-    noise_factor = 2 * thesis.BOLTZMANN * hot_k * GAMMA * (1 + gm_load / gm_pair)
-    load_f = noise_factor / (gain * NOISE_PREAMP_V**2)
-    time_constant = load_f * gain / gm_pair
-    input_f = width_pair * pair.cgg_per_width
-    report["comparator"] = {
-        "preamp_current_ua": preamp_a * 1e6,
-        "pair_gm_id": pair.gm_id,
-        "pair_w_um": round(width_pair, 2),
-        "pair_l_um": pair.length_um,
-        "load_gm_id": load.gm_id,
-        "load_w_um": round(width_load, 2),
-        "load_l_um": load.length_um,
-        "gain": gain,
-        "offset_sigma_mv": offset_sigma * 1e3,
-        "offset_target_mv": OFFSET_TARGET_V * 1e3,
-        "offset_target_met": bool(meeting),
-        "output_load_ff": load_f * 1e15,
-        "output_time_constant_us": time_constant * 1e6,
-        "input_noise_uv": math.sqrt(noise_factor / (gain * load_f)) * 1e6,
-        "input_noise_corner": f"{design.temp_max:g} C",
-        "input_capacitance_ff": input_f * 1e15,
-    }
+    # comparator
+    preamp = preamplifier(facts, every)
+    input_f = preamp["input_f"]
+    latch = latch_residual(facts)
 
     # VCM: kT/C of its decoupling at the hottest corner, unless it is sampled with S3
-    vcm_f = thesis.ktc_capacitance(NOISE_VCM_V, hot_k)
+    vcm_f = thesis.ktc_capacitance(NOISE_VCM_V, thesis.kelvin(design.temp_max))
     report["vcm"] = {
         "decoupling_for_budget_pf": vcm_f * 1e12,
         "noise_budget_uv": NOISE_VCM_V * 1e6,
@@ -207,7 +178,10 @@ def size(design: Design, facts: Facts, pd_ff: float = 0.0) -> dict:
         junction_f = max(_switch(facts, corner).junction_f_per_m for corner in every) * s3_width * 1e-6
         cx_total = (design.cr + design.cs + design.cp + cc_ff) * 1e-15 + input_f + junction_f
         cx_added = cx_total + ADDED_CP_FF * 1e-15
-        budget = _budget(design, facts, every, cx_total, cx_added, s3_width, s3_length, offset_sigma / gain)
+        gain_per_c = charge_gain(preamp["gain"], preamp["feedback_f"], cx_added)
+        budget = _budget(
+            design, facts, every, cx_total, cx_added, s3_width, s3_length, preamp["residual_v"], latch["one_side_v"] / gain_per_c
+        )
         span = budget["span_ff"]
         cc_ff = span * (dac["total_ff"] + pd_ff) / (dac["total_ff"] - span)
         lsb_ff = span / CODES
@@ -230,6 +204,7 @@ def size(design: Design, facts: Facts, pd_ff: float = 0.0) -> dict:
         },
     }
     report["budget"] = budget
+    report["comparator"] = comparator_report(preamp, latch, every, gain_per_c, lsb_ff)
     report["dac"] = dac | {"parasitic_d_ff": pd_ff}
     report["dac"] |= dac_driver(facts, every, design.clock, dac["unit_ff"], series_ff(cc_ff, cx_added * 1e15) + pd_ff)
     report["lsb_ff"] = lsb_ff
@@ -253,7 +228,7 @@ def size(design: Design, facts: Facts, pd_ff: float = 0.0) -> dict:
         "bound_w_over_l": bound_width / s3_length,
     }
     # reset code: the expected calibration code, S3's pull minus S_V's, lands on the middle code
-    symmetric_codes = math.ceil(window["symmetric_ff"] / lsb_ff)
+    symmetric_codes = math.ceil((window["symmetric_ff"] + window["latch_ff"] / 2) / lsb_ff)
     reset = CODES // 2 - round((window["s3_ff"] - window["sv_ff"]) / 2 / lsb_ff)
     report["codes"] = {
         "reset": reset,
@@ -274,34 +249,14 @@ def size(design: Design, facts: Facts, pd_ff: float = 0.0) -> dict:
 
     # supply
     report["supply"] = {
-        "preamp_ua": preamp_a * 1e6,
+        "preamp_ua": PREAMP_MAX_A * 1e6,
         "vcm_ua": VCM_MAX_A * 1e6,
-        "total_ua": (preamp_a + VCM_MAX_A) * 1e6,
+        "total_ua": (PREAMP_MAX_A + VCM_MAX_A) * 1e6,
         "budget_ua": SUPPLY_A * 1e6,
     }
-    if preamp_a + VCM_MAX_A > SUPPLY_A:
+    if PREAMP_MAX_A + VCM_MAX_A > SUPPLY_A:
         raise SizingError("the preamplifier and VCM take more than the supply budget")
     return report
-
-
-def _pair(pair: PairFacts, load: PairFacts, branch_a: float, facts: Facts) -> dict:
-    width_pair = branch_a / pair.current_per_width
-    width_load = branch_a / load.current_per_width
-    gm_pair = pair.gm_id * branch_a
-    gm_load = load.gm_id * branch_a
-    offset_sigma = math.sqrt(
-        2 * (facts.avt_n / math.sqrt(width_pair * pair.length_um)) ** 2
-        + 2 * (gm_load / gm_pair * facts.avt_p / math.sqrt(width_load * load.length_um)) ** 2
-    )
-    return {
-        "pair": pair,
-        "width_pair": width_pair,
-        "width_load": width_load,
-        "gm_pair": gm_pair,
-        "gm_load": gm_load,
-        "gain": 1 / (1 / pair.gain + 1 / load.gain),
-        "offset_sigma": offset_sigma,
-    }
 
 
 def _switch(facts: Facts, corner: Corner) -> SwitchFacts:
@@ -317,18 +272,20 @@ def _switch(facts: Facts, corner: Corner) -> SwitchFacts:
     return found
 
 
-def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, residual_v) -> dict:
+def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, residual_v, latch_c) -> dict:
     """Range budget in fF of dC, each share at its worst corner.
 
     S3 pulls X down when it opens, and S_V, equal to S3, pulls the held reference VREF down on C_H, which
     the capfe_switch cell makes equal to C_X. Seen from X with 500 fF added, the S_V charge counts
-    C_X / C_H times, so the window is wider on that side.
+    C_X / C_H times, so the window is wider on that side. LATCH_C is the charge at X that the latch and
+    the held PRE level leave on one side.
     """
     mismatch = SIGMA * math.sqrt(2) * mim_sigma_ff(design.cr, facts.a_mim)
 
     s3 = {}
     sv = {}
     ktc = {}
+    latch = {}
     for corner in every:
         charge = s3_charge(s3_width, s3_length, _switch(facts, corner), corner.vdd, cx_added_f)
         s3[corner.name] = -charge / corner.vdd * 1e15
@@ -337,10 +294,12 @@ def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, resid
             SIGMA * thesis.ktc_charge(cx_added_f, thesis.kelvin(corner.temp)) / corner.vdd * 1e15
             + SIGMA * residual_v * cx_added_f / corner.vdd * 1e15
         )
+        latch[corner.name] = 2 * latch_c / corner.vdd * 1e15
     s3_corner, s3_ff = worst(s3)
     sv_corner, sv_ff = worst(sv)
     ktc_corner, symmetric = worst(ktc)
-    window = 2 * s3_ff + 2 * sv_ff + 2 * symmetric
+    latch_corner, latch_ff = worst(latch)
+    window = 2 * s3_ff + 2 * sv_ff + 2 * symmetric + latch_ff
 
     fixed = 2 * design.range_ff + 2 * mismatch + window
     span = fixed / (BCS_MARGIN - QUANTISATION_LSB / CODES)
@@ -358,11 +317,183 @@ def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, resid
                 "hold_ff": hold_f * 1e15,
                 "symmetric_ff": symmetric,
                 "symmetric_corner": ktc_corner,
-                "one_side_ff": 2 * s3_ff + symmetric,
+                "latch_ff": latch_ff,
+                "latch_corner": latch_corner,
+                "one_side_ff": 2 * s3_ff + symmetric + latch_ff / 2,
             },
             "trim": {"ff": 0.0, "ct_ff": design.ct, "inside": design.ct <= design.range_ff},
             "quantisation": {"ff": QUANTISATION_LSB * span / CODES, "lsb": QUANTISATION_LSB},
             "bcs_margin": {"ff": span - span * BCS_MARGIN, "divisor": BCS_MARGIN},
+        },
+    }
+
+
+# COMPARATOR
+
+def nearest(points, length_um: float, what: str) -> PairFacts:
+    """The table entry at the length nearest LENGTH_UM, of two equally near the longer."""
+    if not points:
+        raise SizingError(f"no gm/ID facts for the {what}")
+    for entry in points:
+        values = (entry.gm_id, entry.length_um, entry.current_per_width, entry.gain, entry.cgg_per_width)
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise SizingError(f"gm/ID facts of the {what} at L = {entry.length_um!r} um hold {value!r}, not a positive number")
+    return min(points, key=lambda entry: (abs(entry.length_um - length_um), -entry.length_um))
+
+
+def preamplifier(facts: Facts, every: list) -> dict:
+    """capfe_cmp's preamplifier from the gm/ID tables at tt, 27 C.
+
+    The tables hold one gm/ID for the pair and one for the load, so M2 at its width sets the branch current
+    at the pair's gm/ID, and the mirror and the cascode carry that current at their own table's gm/ID.
+    """
+    devices = {name: device for name, device, _ in cmp_cell.instances()}
+    missing = [name for name in ("M2", "MP2", "MC") if name not in devices]
+    if missing:
+        raise SizingError(f"capfe_cmp has no device {', '.join(missing)}")
+    pair, load, cascode = devices["M2"], devices["MP2"], devices["MC"]
+    pair_point = nearest(facts.pair_n, pair.l, "input pair")
+    load_point = nearest(facts.load_p, load.l, "mirror load")
+    cascode_point = nearest(facts.pair_n, cascode.l, "input pair")
+
+    branch_a = pair.w * pair_point.current_per_width
+    gm_pair = pair_point.gm_id * branch_a
+    gm_load = load_point.gm_id * branch_a
+    gm_cascode = cascode_point.gm_id * branch_a
+    pair_ohm = pair_point.gain / gm_pair
+    cascode_ohm = cascode_point.gain / gm_cascode
+    load_ohm = load_point.gain / gm_load
+    stacked_ohm = cascode_ohm + pair_ohm * (1 + gm_cascode * cascode_ohm)
+    output_ohm = load_ohm * stacked_ohm / (load_ohm + stacked_ohm)
+    gain = gm_pair * output_ohm
+
+    # gate-drain capacitance of M2
+    overlap_corner, overlap = worst({corner.name: _switch(facts, corner).overlap_f_per_m for corner in every})
+    gate_drain_f = overlap * pair.w * 1e-6
+    gate_f = pair.w * pair_point.cgg_per_width
+    # M2's drain follows X by gm_pair / gm_cascode, and only PAIR_OHM / STACKED_OHM of PRE's swing
+    # comes down through the cascode
+    miller_f = gate_drain_f * gm_pair / gm_cascode
+    feedback_f = gate_drain_f * pair_ohm / stacked_ohm
+
+    offset_sigma = math.sqrt(
+        2 * (facts.avt_n / math.sqrt(pair.w * pair.l)) ** 2
+        + 2 * (gm_load / gm_pair * facts.avt_p / math.sqrt(load.w * load.l)) ** 2
+    )
+    side = cmp_cell.MIMS["CP"].side_um
+    pre_f = caps.mim_ff(side, side) * 1e-15
+    bandwidth_hz = 1 / (2 * math.pi * output_ohm * pre_f)
+    return {
+        "devices": {
+            role: {"name": name, "w_um": device.w, "l_um": device.l, "table_l_um": point.length_um, "gm_id": point.gm_id}
+            for role, name, device, point in (
+                ("pair", "M2", pair, pair_point),
+                ("load", "MP2", load, load_point),
+                ("cascode", "MC", cascode, cascode_point),
+            )
+        },
+        "branch_a": branch_a,
+        "gm_pair": gm_pair,
+        "gm_load": gm_load,
+        "gm_cascode": gm_cascode,
+        "gain": gain,
+        "gate_f": gate_f,
+        "gate_drain_f": gate_drain_f,
+        "overlap_corner": overlap_corner,
+        "miller_f": miller_f,
+        "input_f": gate_f + miller_f,
+        "feedback_f": feedback_f,
+        "offset_sigma_v": offset_sigma,
+        "residual_v": offset_sigma / gain,
+        "pre_f": pre_f,
+        "bandwidth_hz": bandwidth_hz,
+        "noise_bandwidth_hz": math.pi / 2 * bandwidth_hz,
+    }
+
+
+def charge_gain(gain: float, feedback_f: float, node_f: float) -> float:
+    """dV(PRE)/dQ(X) in V/C with NODE_F on X, A / (C_X + (1 + A) C_gd,eff)."""
+    return gain / (node_f + (1 + gain) * feedback_f)
+
+
+def preamp_noise(preamp: dict, every: list) -> tuple[str, float]:
+    """Thermal noise of the preamplifier in V rms at X per decision, at the worst corner's temperature.
+
+    The tt device figures stand for every corner and only kT changes. Flicker noise is left to the
+    comparator bench."""
+    ratio = preamp["gm_load"] / preamp["gm_pair"]
+    density = {
+        corner.name: 2 * (1 + ratio) * 4 * thesis.BOLTZMANN * thesis.kelvin(corner.temp) * GAMMA / preamp["gm_pair"]
+        for corner in every
+    }
+    corner, worst_density = worst(density)
+    return corner, math.sqrt(worst_density * preamp["noise_bandwidth_hz"])
+
+
+def latch_residual(facts: Facts) -> dict:
+    """What the latch and the held PRE level leave at the latch input, one side in V."""
+    devices = {name: device for name, device, _ in cmp_cell.instances()}
+    missing = [name for name in ("ML1", "ML2") if name not in devices]
+    if missing:
+        raise SizingError(f"capfe_cmp has no device {', '.join(missing)}")
+    mismatch = math.sqrt(sum((facts.avt_n / math.sqrt(devices[name].w * devices[name].l)) ** 2 for name in ("ML1", "ML2")))
+    return {
+        "hold_step_v": HOLD_STEP_V,
+        "offset_v": LATCH_OFFSET_V,
+        "mismatch_sigma_v": mismatch,
+        "one_side_v": HOLD_STEP_V + LATCH_OFFSET_V + SIGMA * mismatch,
+    }
+
+
+def step_move(every: list, gain_per_c: float, lsb_ff: float) -> tuple[str, float]:
+    """The least move of PRE in V for STEP_LSB at X, an LSB being LSB_FF times the corner's VDD in charge."""
+    moves = {corner.name: -gain_per_c * STEP_LSB * lsb_ff * 1e-15 * corner.vdd for corner in every}
+    corner, least = worst(moves)
+    return corner, -least
+
+
+def comparator_report(preamp: dict, latch: dict, every: list, gain_per_c: float, lsb_ff: float) -> dict:
+    move_corner, move_v = step_move(every, gain_per_c, lsb_ff)
+    noise_corner, noise_v = preamp_noise(preamp, every)
+    ratio = move_v / LATCH_NOISE_V
+    return {
+        "devices": preamp["devices"],
+        "length_rule": "nearest table length, the longer of two equally near",
+        "branch_current_ua": preamp["branch_a"] * 1e6,
+        "tail_current_ua": 2 * preamp["branch_a"] * 1e6,
+        "gm_pair_us": preamp["gm_pair"] * 1e6,
+        "gm_load_us": preamp["gm_load"] * 1e6,
+        "gm_cascode_us": preamp["gm_cascode"] * 1e6,
+        "gain": preamp["gain"],
+        "input_capacitance_ff": preamp["input_f"] * 1e15,
+        "gate_ff": preamp["gate_f"] * 1e15,
+        "miller_ff": preamp["miller_f"] * 1e15,
+        "gate_drain_ff": preamp["gate_drain_f"] * 1e15,
+        "gate_drain_corner": preamp["overlap_corner"],
+        "feedback_ff": preamp["feedback_f"] * 1e15,
+        "offset_sigma_mv": preamp["offset_sigma_v"] * 1e3,
+        "residual_uv": preamp["residual_v"] * 1e6,
+        "charge_gain_ff": 1 / gain_per_c * 1e15,
+        "step_lsb": STEP_LSB,
+        "step_move_mv": move_v * 1e3,
+        "step_corner": move_corner,
+        "latch_noise_mv": LATCH_NOISE_V * 1e3,
+        "floor_ratio": ratio,
+        "floor": CHARGE_GAIN_FLOOR,
+        "floor_met": ratio >= CHARGE_GAIN_FLOOR,
+        "pre_load_ff": preamp["pre_f"] * 1e15,
+        "bandwidth_khz": preamp["bandwidth_hz"] / 1e3,
+        "noise_bandwidth_khz": preamp["noise_bandwidth_hz"] / 1e3,
+        "noise_uv": noise_v * 1e6,
+        "noise_corner": noise_corner,
+        "noise_budget_uv": NOISE_PREAMP_V * 1e6,
+        "noise_met": noise_v <= NOISE_PREAMP_V,
+        "latch": {
+            "hold_step_mv": latch["hold_step_v"] * 1e3,
+            "offset_mv": latch["offset_v"] * 1e3,
+            "mismatch_sigma_mv": latch["mismatch_sigma_v"] * 1e3,
+            "one_side_mv": latch["one_side_v"] * 1e3,
         },
     }
 
@@ -474,6 +605,7 @@ def report_text(sizing: dict) -> str:
         f"  S3 charge, twice       {window['s3_ff']:8.4f}  worst at {window['s3_corner']}",
         f"  S_V charge, twice      {window['sv_ff']:8.4f}  worst at {window['sv_corner']}, seen at X through C_X / C_H ({window['hold_ff']:.1f} fF)",
         f"  kT/C and residual      {2 * window['symmetric_ff']:8.4f}  3 sigma, both signs, worst at {window['symmetric_corner']}",
+        f"  latch and HOLD         {window['latch_ff']:8.4f}  step, offset and 3 sigma through the charge gain, both signs, worst at {window['latch_corner']}",
         f"  quantisation           {shares['quantisation']['ff']:8.4f}  {shares['quantisation']['lsb']} LSB",
         f"  MIM corner margin      {shares['bcs_margin']['ff']:8.4f}  span divided by {shares['bcs_margin']['divisor']}",
         f"  span                   {budget['span_ff']:8.4f}",
@@ -496,11 +628,26 @@ def report_text(sizing: dict) -> str:
         f"  worst charge {s3['worst_charge_fc']:.3f} fC at {s3['worst_charge_corner']} (equation 4.1, whole triode channel, all of it on X), "
         f"bound W {s3['bound_w_um']} um (W/L {s3['bound_w_over_l']:.2f})",
         "",
-        f"Preamplifier {comparator['preamp_current_ua']:.0f} uA: pair W/L {comparator['pair_w_um']}/{comparator['pair_l_um']} um "
-        f"at gm/ID {comparator['pair_gm_id']}, load W/L {comparator['load_w_um']}/{comparator['load_l_um']} um at gm/ID {comparator['load_gm_id']}",
-        f"  gain {comparator['gain']:.1f}, offset sigma {comparator['offset_sigma_mv']:.3f} mV, input capacitance {comparator['input_capacitance_ff']:.2f} fF",
-        f"  output load {comparator['output_load_ff']:.0f} fF for {comparator['input_noise_uv']:.1f} uV rms at {comparator['input_noise_corner']}, "
-        f"time constant {comparator['output_time_constant_us']:.3f} us",
+        "Comparator (capfe_cmp, gm/ID tables at tt, 27 C, each device at the nearest table length, the longer of two equally near)",
+        "  " + ", ".join(
+            f"{device['name']} {device['w_um']:g}/{device['l_um']:g} um at gm/ID {device['gm_id']:g} (table {device['table_l_um']:g} um)"
+            for device in comparator["devices"].values()
+        ),
+        f"  branch {comparator['branch_current_ua']:.2f} uA and tail {comparator['tail_current_ua']:.2f} uA at the pair's gm/ID, "
+        f"gm {comparator['gm_pair_us']:.1f} uS pair and {comparator['gm_load_us']:.1f} uS load, gain {comparator['gain']:.0f}",
+        f"  input capacitance {comparator['input_capacitance_ff']:.1f} fF (C_gg {comparator['gate_ff']:.1f} fF and "
+        f"{comparator['miller_ff']:.1f} fF from the swing of M2's drain), C_gd {comparator['gate_drain_ff']:.1f} fF at "
+        f"{comparator['gate_drain_corner']}, {comparator['feedback_ff']:.4f} fF of it from PRE through the cascode",
+        f"  offset sigma {comparator['offset_sigma_mv']:.3f} mV, {comparator['residual_uv']:.3f} uV left after the reset loop",
+        f"  charge gain dV(PRE)/dQ(X) 1/({comparator['charge_gain_ff']:.3f} fF) with C_X + 500 fF, PRE moves "
+        f"{comparator['step_move_mv']:.2f} mV for {comparator['step_lsb']:g} LSB at {comparator['step_corner']}",
+        f"  {comparator['floor_ratio']:.1f} times the latch's {comparator['latch_noise_mv']:.2f} mV rms, "
+        f"floor {comparator['floor']:g}: {'met' if comparator['floor_met'] else 'MISSED'}",
+        f"  thermal noise {comparator['noise_uv']:.2f} uV rms at X per decision at {comparator['noise_corner']}, budget "
+        f"{comparator['noise_budget_uv']:.0f} uV: {'met' if comparator['noise_met'] else 'MISSED'} "
+        f"(bandwidth {comparator['bandwidth_khz']:.2f} kHz on CP {comparator['pre_load_ff']:.1f} fF, flicker noise measured by the comparator bench)",
+        f"  latch input: HOLD step {comparator['latch']['hold_step_mv']:.1f} mV, latch offset {comparator['latch']['offset_mv']:.2f} mV "
+        f"(comparator study, measured again by the comparator bench), ML1 and ML2 mismatch sigma {comparator['latch']['mismatch_sigma_mv']:.2f} mV",
         f"VCM: {sizing['vcm']['decoupling_for_budget_pf']:.1f} pF of decoupling for {sizing['vcm']['noise_budget_uv']:.0f} uV at {sizing['vcm']['corner']}, "
         f"or VCM sampled when S3 opens",
         "",

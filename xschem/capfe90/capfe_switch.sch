@@ -7,7 +7,7 @@ K {}
 V {}
 S {}
 E {}
-T {capfe_switch: S3, S_D and S_V, the Cr and Cs bottom-plate drivers, the VCM divider and C_H 21.975 um square (727.9 fF against C_X 727.8 fF)} 0 -160 0 0 0.4 0.4 {}
+T {capfe_switch: S3, S_D and S_V, the Cr and Cs bottom-plate drivers, the VCM divider and C_H 24.160 um square (879.4 fF against C_X 879.3 fF)} 0 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=RST}
@@ -177,8 +177,8 @@ C {lab_pin.sym} 420 370 0 1 {name=lPS2s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 400 0 1 {name=lPS2b sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CH
 model=cap_cmim
-w=21.975e-6
-l=21.975e-6
+w=24.160e-6
+l=24.160e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=lht sig_type=std_logic lab=VREF}

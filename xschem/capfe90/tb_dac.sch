@@ -7,7 +7,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_dac of capfe90: capfe_dac with C_C 11.243 fF (as drawn) in series with C_X 727.842 fF on D} -400 -400 0 0 0.4 0.4 {}
+T {tb_dac of capfe90: capfe_dac with C_C 11.243 fF (as drawn) in series with C_X 879.270 fF on D} -400 -400 0 0 0.4 0.4 {}
 T {D and X are held at VDD/2 while RST is high, then the code steps from 512 through 0, 511, 512, 1023 and stays for the drift window} -400 -360 0 0 0.3 0.3 {}
 C {capfe_dac.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -120 -110 0 0 {name=ldut1 sig_type=std_logic lab=vdd}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 360 20 0 0 {name=lsdg sig_type=std_logic lab=GND}
 C {capa.sym} 560 0 0 0 {name=CC value=11.2434f m=1}
 C {lab_pin.sym} 560 -30 0 1 {name=lccp sig_type=std_logic lab=d}
 C {lab_pin.sym} 560 30 0 1 {name=lccm sig_type=std_logic lab=x}
-C {capa.sym} 680 0 0 0 {name=CX value=727.842f m=1}
+C {capa.sym} 680 0 0 0 {name=CX value=879.27f m=1}
 C {lab_pin.sym} 680 -30 0 1 {name=lcxp sig_type=std_logic lab=x}
 C {gnd.sym} 680 30 0 0 {name=lcxm lab=GND}
 C {switch_ngspice.sym} 840 0 0 0 {name=SX model=hold}

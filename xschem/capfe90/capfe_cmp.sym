@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2
+* Written by waitcalsizer from waitcalsizer/templates/capfe_cmp.sym.j2 (make).
+* Edit the template or waitcalsizer/cmp_cell.py, not this file.
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -70 100 -70 {}
+L 4 -100 70 100 70 {}
+L 4 -100 -70 -100 70 {}
+L 4 100 -70 100 70 {}
+L 7 -120 -50 -100 -50 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=VDD dir=inout}
+T {VDD} -95 -56 0 0 0.2 0.2 {}
+L 7 -120 -30 -100 -30 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=VSS dir=inout}
+T {VSS} -95 -36 0 0 0.2 0.2 {}
+L 7 -120 -10 -100 -10 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=X dir=in}
+T {X} -95 -16 0 0 0.2 0.2 {}
+L 7 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=VREF dir=in}
+T {VREF} -95 4 0 0 0.2 0.2 {}
+L 7 120 -20 100 -20 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=PRE dir=inout}
+T {PRE} 95 -26 0 1 0.2 0.2 {}
+L 7 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=RST dir=in}
+T {RST} -95 24 0 0 0.2 0.2 {}
+L 7 -120 50 -100 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=CLK dir=in}
+T {CLK} -95 44 0 0 0.2 0.2 {}
+L 7 120 20 100 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=CMP dir=out}
+T {CMP} 95 14 0 1 0.2 0.2 {}
+T {@symname} -90 -100 0 0 0.3 0.3 {}
+T {@name} -90 80 0 0 0.2 0.2 {}
