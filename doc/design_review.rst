@@ -1,7 +1,7 @@
 Review findings and what covers them
 ====================================
 
-The plan of capfe was read twice before any circuit existed. The first review found the eight cases below, and the plan was changed for each. The second review added one more case. Each row names the test or run that covers the finding in this repository, or says plainly that it is not built yet. The signoff/pending list carries every part that is still missing.
+The plan of capfe was read twice before any circuit existed. The first review found the eight cases below, and the plan was changed for each. The second review added one more case. Later reviews of the sizing and of the changed plan, and a probe of simulation accuracy, added findings 9 to 16, numbered as in the plan's review table. Each row names the test or run that covers the finding in this repository, or says plainly that it is not built yet. The signoff/pending list carries every part that is still missing.
 
 First review
 ------------
@@ -71,3 +71,82 @@ Second review
      - C_T of about 3.6 fF joined between the X pin and an outside driver steps with any stray capacitance from the driver's lead to X. 1 fF of stray makes LSB_fF 22 % low, and 0.14 fF already uses the whole 0.1 fF row. An ideal C_T in the bench hides this.
      - The trim bench will carry the worst driver-to-X stray, and the error budget will give it a line. A larger known capacitor with a proportionally smaller known step is the first fix to try.
      - The case holds for the plan: with the 3.4 fF C_T of capfe90, 1 fF of stray reads the 3 % difference 0.61 fF low (tests/test_review.py::test_second_review_1_the_case_holds_for_the_plan), and 0.14 fF already moves it past 0.1 fF, a listed miss kept as an expected failure (test_trim_tolerates_the_driver_stray). The trim bench is not built yet. Listed in signoff/pending as capfe:review:trim_stray.
+
+Review of the sizing, after capfe_caps and capfe_switch
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The gate-drain capacitance of a 93.86/2 um pair feeds PRE back onto the floating X, so the charge gain dV(PRE)/dQ(X) was 1/(29 fF) instead of 1/(2.7 fF), and the noise referred to X over two decisions used all of the error budget.
+     - serious
+     - The pair is sized for charge gain and noise, its X-side drain is cascoded, and the noise budget refers the preamplifier and the latch through the charge gain.
+     - capfe_cmp's cascode (MC) and the sizing's charge-gain and noise model with a hand-calculated case each (tests/test_cmp_cell.py); the own rows cmp_pre_move (PRE's move for 0.5 LSB at X over the latch's rms noise, with C_X and C_X + 500 fF) and cmp_noise (.noise, referred to X per decision) at the three corners on the extracted cell, in both signoff configurations (doc/capfe_cmp.md).
+   * - 10
+     - A single-ended PRE has no usable latch threshold, so a latch against a fixed level ends every conversion at a code limit.
+     - serious
+     - The latch compares PRE with PRE's own level held on HOLD when RST falls, and the latch's residual offset, referred to X, is a share of the calibration window.
+     - capfe_cmp's HOLD switch and capacitor, the sizing's window share of the latch and HOLD with its test (tests/test_cmp_cell.py), and the own row cmp_step (the smallest step at X resolved in both directions after a reset, at most 0.5 LSB) at the three corners. Not run yet: the same row in mismatch samples.
+   * - 11
+     - The reset loop had 44.6 and 46.6 degrees of phase margin, and below 0.4 V on PRE S3 leaks from X.
+     - serious
+     - At least 60 degrees with C_X and C_X + 500 fF, from the stage's own compensation, and PRE kept above 0.4 V.
+     - The own row cmp_phase_margin (loop gain of capfe_cmp with capfe_switch's S3 onto C_X and C_X + 500 fF) at the three corners on the extracted cells, set against a step response's overshoot in tests/test_cmp_bench.py. Not run yet: the reset-settling transient of X to 0.1 LSB, which waits for the whole block.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The CI budget does not close at 140 s per measure run.
+     - blocker
+     - The Monte Carlo samples run a short form of the measure bench at a faster clock, and a make target compares both forms on five samples.
+     - Not built yet: the measure bench and its short form (signoff/pending, capfe:bench:measure and capfe:budget:ci_timing).
+   * - 13
+     - A floor of half of A/C_X rejects a good cascoded stage and passes a stage with a gain of 20.
+     - serious
+     - An absolute floor: PRE moves at least three times the latch's rms noise for 0.5 LSB at the largest C_X.
+     - The own row cmp_pre_move at the three corners, with the latch's rms noise taken from the comparator study and named in the sizing report (doc/capfe_cmp.md).
+   * - 14
+     - The trim source swung from VSS to VDD on 340 fF, about 32 000 LSB.
+     - serious
+     - The trim source steps by exactly VDD times the ratio, and a truth run checks C_T within 0.1 %.
+     - Not built yet: the trim in the measure bench (signoff/pending, capfe:review:trim_stray and capfe:bench:measure).
+
+Probe of simulation accuracy
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Integrating the holding source's current with meas INTEG lost about 300 aC across a switching edge.
+     - serious
+     - The truth is measured in a way that conserves charge by construction and checked against C times the supply step.
+     - Not built yet: the truth meter of the measure bench (signoff/pending, capfe:bench:measure).
+   * - 16
+     - A floating node on 1024 cap_cmim units drifted by 0.5 to 1.9 LSB over 230 us, depending on the step options.
+     - serious
+     - The drift is measured on the block, the step options are chosen where it is least, and it gets a line in the error budget.
+     - The dac bench prints D's drift with nothing switching (dac_drift_lsb, within 0.002 LSB over 2.8 us on the extracted capfe_dac), and make dac-steps and make dac-timing compare step options on it (doc/capfe_dac.md). Not built yet: the drift run of the whole block over a merged measurement.

@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, cmp_cell, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables
+from waitcalsizer import caps, cmp_bench, cmp_cell, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables
 from waitcalsizer.errors import ToolError
 
 
@@ -97,6 +97,8 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
     cmp_gds = out / f"{cmp_cell.TOP_CELL}.gds"
     cmp_layout.write(cmp_gds)
     print(f"{design.name}: {cmp_cell.TOP_CELL}: schematic {cmp_schematic}, symbol {cmp_symbol}, netlist {cmp_netlist}, layout {cmp_gds}")
+    cmp_drawn = cmp_bench.draw(result, out, vdd=design.vdd)
+    print(f"{design.name}: {cmp_cell.TOP_CELL}: testbench decks {', '.join(str(deck) for deck in cmp_drawn.decks.values())}")
 
     results = out / "results" / "capfe_caps.md"
     _write(results, tables.caps_table(design.name, plan, result["capacitance"]["cc_ff"], out / "capfe_caps.gds"))

@@ -492,18 +492,6 @@ def design_clock_hz(sizing: dict, designs: Path = REPOSITORY / "designs") -> flo
 
 # COMMAND LINE
 
-def _print_checks(checks: list[Check]) -> list[Check]:
-    for check in checks:
-        print(f"check.{check.name} = {int(check.passed)}")
-    failed = [check for check in checks if not check.passed]
-    for check in failed:
-        print(
-            f"dac_bench: {check.name} = {check.measured:.6g} is outside {check.low:.6g} to {check.high:.6g} "
-            f"(against {check.expected:.6g})",
-            file=sys.stderr,
-        )
-    return failed
-
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m waitcalsizer.dac_bench")
@@ -543,7 +531,7 @@ def main(argv=None) -> int:
 
     for name, value in lines:
         print(f"{name} = {value:.6g}")
-    return 1 if _print_checks(checks) else 0
+    return 1 if switch_benches.print_checks(checks, "dac_bench") else 0
 
 
 if __name__ == "__main__":

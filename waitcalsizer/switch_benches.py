@@ -889,6 +889,20 @@ def injection_figures(pairs: list, sizing: dict, facts: dict) -> tuple[list, lis
     return lines, checks
 
 
+def print_checks(checks: list[Check], program: str) -> list[Check]:
+    """Prints check.NAME = 1 or 0 for every check, and each failed one on stderr; returns the failed ones."""
+    for check in checks:
+        print(f"check.{check.name} = {int(check.passed)}")
+    failed = [check for check in checks if not check.passed]
+    for check in failed:
+        print(
+            f"{program}: {check.name} = {check.measured:.6g} is outside {check.low:.6g} to {check.high:.6g} "
+            f"(against {check.expected:.6g})",
+            file=sys.stderr,
+        )
+    return failed
+
+
 # ALL BENCHES
 
 class Report(NamedTuple):
