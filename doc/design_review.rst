@@ -54,7 +54,7 @@ First review
      - The CI budget did not fit 2 cores.
      - serious
      - Spec faults run on the three corner rows only, RC extraction only while one extraction takes at most 3 minutes, and a make target that times one measure run and one extraction.
-     - Not built yet: the timing target, which needs the measure bench and the whole capfe (signoff/pending, capfe:budget:ci_timing). Whole runs of .ci/run so far, each from a fresh clone of main with the command ``env -i PATH="$PATH" PDK_ROOT=/opt/pdk HOME= CI=true bash .ci/run`` on this machine's 8 cores, on 2026-12-23: commit 71c6659 (capfe_caps and capfe_switch) 1 min 27 s, commit 7190b41 (with capfe_dac) 4 min 0 s, and commit 3c78045 (with capfe_cmp and its benches) 16 min 50 s, of which capfe90's signoff run took about 11 min, most of it the three runs of cmp_step at 370 to 470 s each. Other simulations shared the machine during the first two. None of these was held to 2 cores; an earlier run of capfe_caps and capfe_switch only took 1 min 58 s with taskset to 2 cores. The RC extraction of every cell, capfe_dac and capfe_cmp included, takes under 5 s.
+     - Not built yet: the timing target, which needs the measure bench and the whole capfe (signoff/pending, capfe:budget:ci_timing). Whole runs of .ci/run so far, each from a fresh clone of main with the command ``env -i PATH="$PATH" PDK_ROOT=/opt/pdk HOME= CI=true bash .ci/run`` on this machine's 8 cores, on 2026-12-23: commit 3112f7a (capfe_caps and capfe_switch) 1 min 27 s, commit 7190b41 (with capfe_dac) 4 min 0 s, and commit 3c78045 (with capfe_cmp and its benches) 16 min 50 s, of which capfe90's signoff run took about 11 min, most of it the three runs of cmp_step at 370 to 470 s each. Other simulations shared the machine during the first two. None of these was held to 2 cores; an earlier run of capfe_caps and capfe_switch only took 1 min 58 s with taskset to 2 cores. The RC extraction of every cell, capfe_dac and capfe_cmp included, takes under 5 s.
 
 Second review
 -------------
