@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from waitcalsizer import cmp_bench, cmp_cell, switch_cell, thesis
+from waitcalsizer import cmp_bench, cmp_cell, schematic, switch_cell, thesis
 from waitcalsizer.ngspice import RunError, parse_results, run_deck
 
 from conftest import built_sizing
@@ -79,7 +79,7 @@ def test_pair_input_at_or_above_c_x_fails(input_ff):
 # SYMBOLS
 
 def test_box_symbol_lists_its_pins_in_port_order():
-    text = cmp_bench.box_symbol(switch_cell.PORTS, switch_cell.INPUTS, switch_cell.OUTPUTS)
+    text = schematic.box_symbol(switch_cell.PORTS, switch_cell.INPUTS, switch_cell.OUTPUTS)
     names = re.findall(r"(?m)^B 5 .*\{name=(\S+) ", text)
     assert tuple(names) == switch_cell.PORTS
     points = cmp_bench.symbol_pins(text, switch_cell.PORTS)
@@ -89,7 +89,7 @@ def test_box_symbol_lists_its_pins_in_port_order():
 
 
 def test_symbol_pins_refuse_a_symbol_with_other_pins():
-    text = cmp_bench.box_symbol(cmp_cell.PORTS, cmp_cell.INPUTS, cmp_cell.OUTPUTS)
+    text = schematic.box_symbol(cmp_cell.PORTS, cmp_cell.INPUTS, cmp_cell.OUTPUTS)
     with pytest.raises(cmp_bench.CmpBenchError, match="expected VDD"):
         cmp_bench.symbol_pins(text.replace("{name=CMP ", "{name=OUT "), cmp_cell.PORTS)
     with pytest.raises(cmp_bench.CmpBenchError, match="pins none"):
@@ -364,7 +364,7 @@ def drawn(tmp_path_factory):
     cells = ROOT / "build" / CAPFE90 / "xschem"
     folder = tmp_path_factory.mktemp("cmp_bench")
     (folder / "xschem").mkdir()
-    for name in (f"{cmp_cell.TOP_CELL}.sch", f"{cmp_cell.TOP_CELL}.sym", f"{switch_cell.TOP_CELL}.sch"):
+    for name in (f"{cmp_cell.TOP_CELL}.sch", f"{cmp_cell.TOP_CELL}.sym", f"{switch_cell.TOP_CELL}.sch", f"{switch_cell.TOP_CELL}.sym"):
         if not (cells / name).is_file():
             pytest.fail(f"{cells / name} is missing, run make designs first", pytrace=False)
         shutil.copy(cells / name, folder / "xschem" / name)

@@ -78,6 +78,8 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
     for name, text, write_layout in cells:
         sch = out / "xschem" / f"{name}.sch"
         _write(sch, text)
+        if name == switch_cell.TOP_CELL:
+            _write(sch.with_suffix(".sym"), switch_cell.symbol())
         spice = schematic.netlist(sch, out / "spice")
         gds = out / f"{name}.gds"
         write_layout(gds)

@@ -97,9 +97,6 @@ OVERSHOOT_MAX_STEP_S = 1e-9
 OVERSHOOT_STEP_OF_VDD = 1 / 3300  # 1 mV at 3.3 V
 TEST_HZ = 1e3
 
-SYMBOL_HALF_WIDTH = 100
-SYMBOL_PIN_PITCH = 20
-SYMBOL_STUB = 20
 SYMBOL_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+?)[ }]")
 
 
@@ -143,43 +140,6 @@ def latch_noise_mv(sizing: dict) -> float:
 
 
 # SYMBOLS
-
-def box_symbol(ports, inputs, outputs) -> str:
-    """A plain xschem box symbol: inputs and supplies on the left, the other ports on the right."""
-    left = [port for port in ports if port in inputs or port in ("VDD", "VSS")]
-    right = [port for port in ports if port not in left]
-    half_height = (max(len(left), len(right)) + 1) * SYMBOL_PIN_PITCH // 2
-    lines = [
-        "v {xschem version=3.4.5 file_version=1.2",
-        "}",
-        "G {}",
-        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
-        "V {}",
-        "S {}",
-        "E {}",
-        f"L 4 -{SYMBOL_HALF_WIDTH} -{half_height} {SYMBOL_HALF_WIDTH} -{half_height} {{}}",
-        f"L 4 -{SYMBOL_HALF_WIDTH} {half_height} {SYMBOL_HALF_WIDTH} {half_height} {{}}",
-        f"L 4 -{SYMBOL_HALF_WIDTH} -{half_height} -{SYMBOL_HALF_WIDTH} {half_height} {{}}",
-        f"L 4 {SYMBOL_HALF_WIDTH} -{half_height} {SYMBOL_HALF_WIDTH} {half_height} {{}}",
-    ]
-    # xschem orders the subcircuit's ports as the pins are listed
-    places = {port: (-1, index) for index, port in enumerate(left)} | {port: (1, index) for index, port in enumerate(right)}
-    for port in ports:
-        side, index = places[port]
-        y = -half_height + (index + 1) * SYMBOL_PIN_PITCH
-        inside, outside = side * SYMBOL_HALF_WIDTH, side * (SYMBOL_HALF_WIDTH + SYMBOL_STUB)
-        direction = "in" if port in inputs else "out" if port in outputs else "inout"
-        lines += [
-            f"L 7 {outside} {y} {inside} {y} {{}}",
-            f"B 5 {outside - 2.5} {y - 2.5} {outside + 2.5} {y + 2.5} {{name={port} dir={direction}}}",
-            f"T {{{port}}} {inside - 5 * side} {y - 6} 0 {1 if side > 0 else 0} 0.2 0.2 {{}}",
-        ]
-    lines += [
-        f"T {{@symname}} -{SYMBOL_HALF_WIDTH - 10} -{half_height + 30} 0 0 0.3 0.3 {{}}",
-        f"T {{@name}} -{SYMBOL_HALF_WIDTH - 10} {half_height + 10} 0 0 0.2 0.2 {{}}",
-    ]
-    return "\n".join(lines) + "\n"
-
 
 def symbol_pins(text: str, ports) -> dict[str, tuple[float, float]]:
     """Pin points of an xschem symbol, which must carry exactly PORTS."""
@@ -448,14 +408,6 @@ def step_testbench(sizing: dict, drawings: Path, vdd: float | None = None) -> st
 WRITERS = {"tb_cmp_offset": offset_testbench, "tb_cmp_ac": ac_testbench, "tb_cmp_step": step_testbench}
 
 
-def switch_symbol(drawings: Path) -> Path:
-    """capfe_switch has no symbol of its own, so the benches draw a plain one beside its schematic."""
-    path = drawings / f"{switch_cell.TOP_CELL}.sym"
-    if not path.is_file():
-        path.write_text(box_symbol(SWITCH_PORTS, switch_cell.INPUTS, switch_cell.OUTPUTS))
-    return path
-
-
 def deck_netlist(testbench_path: Path, out_dir: Path, cells) -> Path:
     output = schematic.netlist(testbench_path, out_dir, testbench=True)
     text = output.read_text()
@@ -476,9 +428,9 @@ def draw(sizing: dict, folder, vdd: float | None = None, benches=BENCHES) -> Dra
     folder = Path(folder)
     drawings, spice = folder / "xschem", folder / "spice"
     for cell in (cmp_cell.TOP_CELL, switch_cell.TOP_CELL):
-        if not (drawings / f"{cell}.sch").is_file():
-            raise CmpBenchError(f"{drawings / cell}.sch is missing, draw the cells first")
-    switch_symbol(drawings)
+        for view in ("sch", "sym"):
+            if not (drawings / f"{cell}.{view}").is_file():
+                raise CmpBenchError(f"{drawings / cell}.{view} is missing, draw the cells first")
     testbenches, decks = {}, {}
     for bench in benches:
         path = drawings / f"{bench}.sch"

@@ -60,6 +60,50 @@ def mos_entries(instances, columns: int, pitch: int = 200, top: int = 0) -> list
     return entries
 
 
+# BOX SYMBOLS
+
+BOX_HALF_WIDTH = 100
+BOX_PIN_PITCH = 20
+BOX_STUB = 20
+
+
+def box_symbol(ports, inputs, outputs) -> str:
+    """A plain xschem box symbol: inputs and supplies on the left, the other ports on the right."""
+    left = [port for port in ports if port in inputs or port in ("VDD", "VSS")]
+    right = [port for port in ports if port not in left]
+    half_height = (max(len(left), len(right)) + 1) * BOX_PIN_PITCH // 2
+    lines = [
+        "v {xschem version=3.4.5 file_version=1.2",
+        "}",
+        "G {}",
+        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+        "V {}",
+        "S {}",
+        "E {}",
+        f"L 4 -{BOX_HALF_WIDTH} -{half_height} {BOX_HALF_WIDTH} -{half_height} {{}}",
+        f"L 4 -{BOX_HALF_WIDTH} {half_height} {BOX_HALF_WIDTH} {half_height} {{}}",
+        f"L 4 -{BOX_HALF_WIDTH} -{half_height} -{BOX_HALF_WIDTH} {half_height} {{}}",
+        f"L 4 {BOX_HALF_WIDTH} -{half_height} {BOX_HALF_WIDTH} {half_height} {{}}",
+    ]
+    # xschem orders the subcircuit's ports as the pins are listed
+    places = {port: (-1, index) for index, port in enumerate(left)} | {port: (1, index) for index, port in enumerate(right)}
+    for port in ports:
+        side, index = places[port]
+        y = -half_height + (index + 1) * BOX_PIN_PITCH
+        inside, outside = side * BOX_HALF_WIDTH, side * (BOX_HALF_WIDTH + BOX_STUB)
+        direction = "in" if port in inputs else "out" if port in outputs else "inout"
+        lines += [
+            f"L 7 {outside} {y} {inside} {y} {{}}",
+            f"B 5 {outside - 2.5} {y - 2.5} {outside + 2.5} {y + 2.5} {{name={port} dir={direction}}}",
+            f"T {{{port}}} {inside - 5 * side} {y - 6} 0 {1 if side > 0 else 0} 0.2 0.2 {{}}",
+        ]
+    lines += [
+        f"T {{@symname}} -{BOX_HALF_WIDTH - 10} -{half_height + 30} 0 0 0.3 0.3 {{}}",
+        f"T {{@name}} -{BOX_HALF_WIDTH - 10} {half_height + 10} 0 0 0.2 0.2 {{}}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def caps_schematic(plan: CapsPlan) -> str:
     units = []
     numbers = {group: 0 for group in PREFIX}

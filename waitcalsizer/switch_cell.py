@@ -171,3 +171,6 @@ def schematic(sizes: SwitchSizes) -> str:
         cx_ff=sizes.cx_ff,
     )
 
+
+def symbol() -> str:
+    return schematic_text.box_symbol(PORTS, INPUTS, OUTPUTS)
