@@ -82,7 +82,7 @@ def test_box_symbol_lists_its_pins_in_port_order():
     text = schematic.box_symbol(switch_cell.PORTS, switch_cell.INPUTS, switch_cell.OUTPUTS)
     names = re.findall(r"(?m)^B 5 .*\{name=(\S+) ", text)
     assert tuple(names) == switch_cell.PORTS
-    points = cmp_bench.symbol_pins(text, switch_cell.PORTS)
+    points = schematic.symbol_pins(text, switch_cell.PORTS)
     assert all(x < 0 for port, (x, _) in points.items() if port in switch_cell.INPUTS)
     assert all(x > 0 for port, (x, _) in points.items() if port in switch_cell.OUTPUTS)
     assert len(set(points.values())) == len(switch_cell.PORTS)
@@ -90,10 +90,10 @@ def test_box_symbol_lists_its_pins_in_port_order():
 
 def test_symbol_pins_refuse_a_symbol_with_other_pins():
     text = schematic.box_symbol(cmp_cell.PORTS, cmp_cell.INPUTS, cmp_cell.OUTPUTS)
-    with pytest.raises(cmp_bench.CmpBenchError, match="expected VDD"):
-        cmp_bench.symbol_pins(text.replace("{name=CMP ", "{name=OUT "), cmp_cell.PORTS)
-    with pytest.raises(cmp_bench.CmpBenchError, match="pins none"):
-        cmp_bench.symbol_pins("v {xschem version=3.4.5}\nG {}\n", cmp_cell.PORTS)
+    with pytest.raises(schematic.SymbolError, match="expected VDD"):
+        schematic.symbol_pins(text.replace("{name=CMP ", "{name=OUT "), cmp_cell.PORTS)
+    with pytest.raises(schematic.SymbolError, match="pins none"):
+        schematic.symbol_pins("v {xschem version=3.4.5}\nG {}\n", cmp_cell.PORTS)
 
 
 # PICKS IN THE CONTROL SCRIPTS

@@ -14,6 +14,7 @@ VALUE_TOLERANCE = 0.01  # drawn Cr and Cs against the design
 
 # group: (bottom-plate net, top-plate net)
 NETS = {"cr": ("BR", "X"), "cs": ("BS", "X"), "cc": ("D", "X"), DUMMY: ("VSS", "VSS")}
+PORTS = ("X", "BR", "BS", "D", "VSS")
 
 
 class PlacementError(ToolError, ValueError):

@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, cmp_bench, cmp_cell, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables
+from waitcalsizer import caps, cmp_bench, cmp_cell, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables, top_cell
 from waitcalsizer.errors import ToolError
 
 
@@ -67,7 +67,7 @@ def size(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> tu
 
 
 def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> None:
-    from waitcalsizer.layout import caps_layout, cmp_layout, dac_layout, switch_layout
+    from waitcalsizer.layout import caps_layout, cmp_layout, dac_layout, switch_layout, top_layout
 
     result, plan = size(design, out, gmid, switch_facts)
     switch_sizes = switch_cell.sizes_from(result)
@@ -78,8 +78,7 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
     for name, text, write_layout in cells:
         sch = out / "xschem" / f"{name}.sch"
         _write(sch, text)
-        if name == switch_cell.TOP_CELL:
-            _write(sch.with_suffix(".sym"), switch_cell.symbol())
+        _write(sch.with_suffix(".sym"), switch_cell.symbol() if name == switch_cell.TOP_CELL else top_cell.caps_symbol())
         spice = schematic.netlist(sch, out / "spice")
         gds = out / f"{name}.gds"
         write_layout(gds)
@@ -101,6 +100,14 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
     print(f"{design.name}: {cmp_cell.TOP_CELL}: schematic {cmp_schematic}, symbol {cmp_symbol}, netlist {cmp_netlist}, layout {cmp_gds}")
     cmp_drawn = cmp_bench.draw(result, out, vdd=design.vdd)
     print(f"{design.name}: {cmp_cell.TOP_CELL}: testbench decks {', '.join(str(deck) for deck in cmp_drawn.decks.values())}")
+
+    top_schematic = out / "xschem" / f"{top_cell.TOP_CELL}.sch"
+    _write(top_schematic.with_suffix(".sym"), top_cell.symbol())
+    _write(top_schematic, top_cell.schematic_text(design.name, top_schematic.parent))
+    top_netlist = schematic.netlist(top_schematic, out / "spice")
+    top_gds = out / f"{top_cell.TOP_CELL}.gds"
+    top_layout.write(plan, switch_sizes, dac_plan, dac.drivers_from(result), top_gds)
+    print(f"{design.name}: {top_cell.TOP_CELL}: schematic {top_schematic}, netlist {top_netlist}, layout {top_gds}")
 
     results = out / "results" / "capfe_caps.md"
     _write(results, tables.caps_table(design.name, plan, result["capacitance"]["cc_ff"], out / "capfe_caps.gds"))

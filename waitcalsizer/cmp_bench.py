@@ -97,7 +97,6 @@ OVERSHOOT_MAX_STEP_S = 1e-9
 OVERSHOOT_STEP_OF_VDD = 1 / 3300  # 1 mV at 3.3 V
 TEST_HZ = 1e3
 
-SYMBOL_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+?)[ }]")
 
 
 class CmpBenchError(ToolError, RuntimeError):
@@ -139,21 +138,6 @@ def latch_noise_mv(sizing: dict) -> float:
     return sizing_number(sizing, "comparator", "latch_noise_mv")
 
 
-# SYMBOLS
-
-def symbol_pins(text: str, ports) -> dict[str, tuple[float, float]]:
-    """Pin points of an xschem symbol, which must carry exactly PORTS."""
-    points = {}
-    for line in text.splitlines():
-        match = SYMBOL_PIN.match(line)
-        if match:
-            x1, y1, x2, y2 = (float(value) for value in match.group(1, 2, 3, 4))
-            points[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    if sorted(points) != sorted(ports):
-        raise CmpBenchError(f"the symbol has pins {' '.join(points) or 'none'}, expected {' '.join(ports)}")
-    return points
-
-
 # TESTBENCHES
 
 def _number(value: float) -> str:
@@ -181,43 +165,6 @@ def falling(at: float) -> str:
 
 def clock(first: float, period: float, high: float) -> str:
     return f"pulse(0 {SUPPLY} {_number(first)} {_number(CLOCK_EDGE_S)} {_number(CLOCK_EDGE_S)} {_number(high)} {_number(period)})"
-
-
-class Sheet:
-    """Parts of a testbench with their pin labels, placed in rows."""
-
-    def __init__(self, drawings: Path):
-        self.drawings = drawings
-        self.cells: list[dict] = []
-        self.parts: list[dict] = []
-        self.switches: list[dict] = []
-        self._pins = {}
-
-    def pins(self, cell: str, ports) -> dict:
-        if cell not in self._pins:
-            path = self.drawings / f"{cell}.sym"
-            try:
-                text = path.read_text()
-            except OSError as error:
-                raise CmpBenchError(f"cannot read the symbol {path} ({error.strerror})") from None
-            self._pins[cell] = symbol_pins(text, ports)
-        return self._pins[cell]
-
-    def cell(self, cell: str, ports, name: str, x: int, y: int, nets: dict) -> None:
-        points = self.pins(cell, ports)
-        labels = [
-            {"x": x + px, "y": y + py, "flip": 1 if px > 0 else 0, "net": nets[port], "name": f"l{name}_{index}"}
-            for index, (port, (px, py)) in enumerate(points.items())
-        ]
-        self.cells.append({"symbol": f"{cell}.sym", "name": name, "x": x, "y": y, "labels": labels})
-
-    def part(self, symbol: str, name: str, value: str, x: int, y: int, top: str, bottom: str) -> None:
-        self.parts.append({"symbol": symbol, "name": name, "value": value, "x": x, "y": y, "top": top, "bottom": bottom})
-
-    def switch(self, name: str, model: str, x: int, y: int, top: str, bottom: str, control: str, reference: str = "GND") -> None:
-        self.switches.append(
-            {"name": name, "model": model, "x": x, "y": y, "top": top, "bottom": bottom, "control": control, "reference": reference}
-        )
 
 
 CMP_PORTS = cmp_cell.PORTS
@@ -249,7 +196,7 @@ def pick_lines(result: str, names, least: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _render(template: str, sizing: dict, vdd: float | None, sheet: Sheet, **values) -> str:
+def _render(template: str, sizing: dict, vdd: float | None, sheet: schematic.Sheet, **values) -> str:
     return schematic.environment().get_template(f"{template}.sch.j2").render(
         design=design_name(sizing),
         vdd=_number(design_vdd(sizing) if vdd is None else vdd),
@@ -263,7 +210,7 @@ def _render(template: str, sizing: dict, vdd: float | None, sheet: Sheet, **valu
 def offset_testbench(sizing: dict, drawings: Path, vdd: float | None = None) -> str:
     """tb_cmp_offset: capfe_cmp alone, balanced, then a slow ramp on X against VREF at VDD/2."""
     values = bench_values(sizing)
-    sheet = Sheet(drawings)
+    sheet = schematic.Sheet(drawings)
     sheet.cell(cmp_cell.TOP_CELL, CMP_PORTS, "xdut", 0, 0, _cmp_nets("", vref="vref") | {"X": "x", "PRE": "pre", "CMP": "cmp"})
     stop = OFFSET_FIRST_DECISION_S + OFFSET_DECISIONS * OFFSET_PERIOD_S
     ramp_start = OFFSET_FIRST_DECISION_S - OFFSET_PERIOD_S / 2
@@ -306,7 +253,7 @@ COPIES = (("cx", "cx_ff"), ("added", "cx_added_ff"))
 def ac_testbench(sizing: dict, drawings: Path, vdd: float | None = None) -> str:
     """tb_cmp_ac: the reset loop through S3 and the preamplifier's noise, each on C_X and C_X + 500 fF."""
     values = bench_values(sizing)
-    sheet = Sheet(drawings)
+    sheet = schematic.Sheet(drawings)
     sheet.part("vsource.sym", "VDD", SUPPLY, -600, 0, "vdd", "GND")
     sheet.part("vsource.sym", "VRST", SUPPLY, -600, 200, "rst", "GND")
     sheet.part("vsource.sym", "VREF", "\\{vdd/2\\}", -600, 400, "vref", "GND")
@@ -351,7 +298,7 @@ STEP_COPIES = tuple((f"{tag}_{direction}", key, direction) for tag, key in COPIE
 def step_testbench(sizing: dict, drawings: Path, vdd: float | None = None) -> str:
     """tb_cmp_step: PRE's move after half an LSB, and the least step resolved after an overdrive the other way."""
     values = bench_values(sizing)
-    sheet = Sheet(drawings)
+    sheet = schematic.Sheet(drawings)
     second = FIRST_DECISION_S + DECISION_PERIOD_S
     sources = [
         ("VDD", "vdd", SUPPLY),

@@ -1,6 +1,7 @@
 """xschem schematics written from templates, and their SPICE netlists made by xschem."""
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import jinja2
 
-from waitcalsizer import kit
+from waitcalsizer import caps, kit
 from waitcalsizer.caps import DUMMY, NETS, CapsPlan
 from waitcalsizer.errors import ToolError
 
@@ -17,6 +18,10 @@ PREFIX = {"cr": "CR", "cs": "CS", "cc": "CC", DUMMY: "CD"}
 
 
 class NetlistError(ToolError, RuntimeError):
+    pass
+
+
+class SymbolError(ToolError, ValueError):
     pass
 
 
@@ -104,6 +109,61 @@ def box_symbol(ports, inputs, outputs) -> str:
     return "\n".join(lines) + "\n"
 
 
+# SHEETS OF SYMBOLS
+
+SYMBOL_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+?)[ }]")
+
+
+def symbol_pins(text: str, ports) -> dict[str, tuple[float, float]]:
+    """Pin points of an xschem symbol, which must carry exactly PORTS."""
+    points = {}
+    for line in text.splitlines():
+        match = SYMBOL_PIN.match(line)
+        if match:
+            x1, y1, x2, y2 = (float(value) for value in match.group(1, 2, 3, 4))
+            points[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if sorted(points) != sorted(ports):
+        raise SymbolError(f"the symbol has pins {' '.join(points) or 'none'}, expected {' '.join(ports)}")
+    return points
+
+
+class Sheet:
+    """Cells and parts of a schematic with their pin labels."""
+
+    def __init__(self, drawings: Path):
+        self.drawings = drawings
+        self.cells: list[dict] = []
+        self.parts: list[dict] = []
+        self.switches: list[dict] = []
+        self._pins = {}
+
+    def pins(self, cell: str, ports) -> dict:
+        if cell not in self._pins:
+            path = self.drawings / f"{cell}.sym"
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise SymbolError(f"cannot read the symbol {path} ({error.strerror})") from None
+            self._pins[cell] = symbol_pins(text, ports)
+        return self._pins[cell]
+
+    def cell(self, cell: str, ports, name: str, x: int, y: int, nets: dict) -> None:
+        points = self.pins(cell, ports)
+        labels = [
+            {"x": x + px, "y": y + py, "flip": 1 if px > 0 else 0, "net": nets[port], "name": f"l{name}_{index}"}
+            for index, (port, (px, py)) in enumerate(points.items())
+        ]
+        self.cells.append({"symbol": f"{cell}.sym", "name": name, "x": x, "y": y, "labels": labels})
+
+    def part(self, symbol: str, name: str, value: str, x: int, y: int, top: str, bottom: str) -> None:
+        self.parts.append({"symbol": symbol, "name": name, "value": value, "x": x, "y": y, "top": top, "bottom": bottom})
+
+    def switch(self, name: str, model: str, x: int, y: int, top: str, bottom: str, control: str, reference: str = "GND") -> None:
+        self.switches.append(
+            {"name": name, "model": model, "x": x, "y": y, "top": top, "bottom": bottom, "control": control, "reference": reference}
+        )
+
+
 def caps_schematic(plan: CapsPlan) -> str:
     units = []
     numbers = {group: 0 for group in PREFIX}
@@ -126,20 +186,19 @@ def caps_schematic(plan: CapsPlan) -> str:
         dummies=numbers[DUMMY],
         unit_ff=plan.unit_ff,
         side=f"{plan.unit_side:.3f}",
-        ports=["X", "BR", "BS", "D", "VSS"],
+        ports=caps.PORTS,
         units=units,
     )
 
 
 def netlist(schematic: Path, out_dir: Path, testbench: bool = False) -> Path:
     """SPICE of SCHEMATIC written by xschem into OUT_DIR: the top level as a subcircuit for LVS, or for a
-    TESTBENCH a plain deck with its cells below it, their symbols found beside the schematic."""
+    TESTBENCH a plain deck, with the cells below it in both cases, their symbols found beside the schematic."""
     if shutil.which("xschem") is None:
         raise NetlistError("xschem is not on PATH")
     out_dir.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    if testbench:
-        environment["XSCHEM_USER_LIBRARY_PATH"] = str(schematic.parent.resolve())
+    environment["XSCHEM_USER_LIBRARY_PATH"] = str(schematic.parent.resolve())
     # xschem fails now and then without a user folder, so give it one of its own
     home = Path(tempfile.mkdtemp(prefix="xschem-home-"))
     (home / ".xschem").mkdir()

@@ -91,8 +91,9 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     for point in gates:
         canvas.vertical(point.x, point.x, point.y, low)
         canvas.via("Via2", point.x, low)
-    canvas.horizontal(low, min(point.x for point in gates), max(point.x for point in gates))
-    canvas.label("Metal3", "RST", db.DPoint(snap((gates[0].x + gates[-1].x) / 2), low))
+    left_edge = snap(substrate.outer.left, up=False)
+    canvas.horizontal(low, left_edge, max(point.x for point in gates))
+    canvas.label("Metal3", "RST", db.DPoint(left_edge, low))
 
     # VCM
     nv_gate, pv_gate = nmos["NV"].point("G"), p_placed["PV"].point("G")
@@ -105,6 +106,7 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     canvas.horizontal(high, min(point.x for point in taps + [nv_gate]), max(point.x for point in taps + [nv_gate]))
 
     # BOTTOM-PLATE DRIVERS
+    inputs, outputs = {}, {}
     for side, phase, output in (("R", "PHI_R", "BR"), ("S", "PHI_S", "BS")):
         first_n, first_p = nmos[f"N{side}1"], p_placed[f"P{side}1"]
         second_n, second_p = nmos[f"N{side}2"], p_placed[f"P{side}2"]
@@ -119,21 +121,31 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
         canvas.via("Via2", inverted_out, low)
         canvas.via("Via2", inverted_in, low)
         canvas.horizontal(low, inverted_out, inverted_in)
-        canvas.label("Metal2", phase, db.DPoint(lines["in", "G"][0].x, high))
-        canvas.label("Metal2", output, db.DPoint(lines["out", "D"][0].x, high))
+        inputs[phase], outputs[output] = lines["in", "G"][0], lines["out", "D"][0]
 
-    # EXITS ON THE LOWER EDGE
+    # EXITS
+    # X, D and the bottom-plate nets leave on the lower edge. VREF, PRE and RST leave on the left, because
+    # the comparator's pins for them lie away from its X pin; PRE turns left under the ring, clear of VREF.
     exit_y = snap(substrate.outer.bottom - pitch, up=False)
-    exits = {"VREF": nmos["SV"].point("D"), "X": nmos["S3"].point("D"), "PRE": nmos["S3"].point("S"), "D": nmos["SD"].point("D")}
-    for name, point in exits.items():
+    lower = {"X": nmos["S3"].point("D"), "D": nmos["SD"].point("D")} | inputs | outputs
+    for name, point in lower.items():
         canvas.vertical(point.x, point.x, exit_y, point.y)
         canvas.label("Metal2", name, db.DPoint(point.x, exit_y))
+    pre = nmos["S3"].point("S")
+    canvas.vertical(pre.x, pre.x, exit_y, pre.y)
+    canvas.via("Via2", pre.x, exit_y)
+    canvas.horizontal(exit_y, left_edge, pre.x)
+    canvas.label("Metal3", "PRE", db.DPoint(left_edge, exit_y))
+    vref = nmos["SV"].point("D")
+    vref_y = snap((vref.y + low) / 2)
+    canvas.via("Via2", vref.x, vref_y)
+    canvas.horizontal(vref_y, left_edge, vref.x)
+    canvas.label("Metal3", "VREF", db.DPoint(left_edge, vref_y))
 
     # HOLD CAPACITOR
     side = sizes.hold_side_um
     cut_top = kit.rule("TV1_a")
     island_side = snap(cut_top + 2 * kit.rule("TV1_c"), up=True)
-    vref = exits["VREF"]
     rail_y = snap(bottom_rail.center().y)
     stack_x = snap(nmos["NV"].point("G").x + 2 * pitch)
     mim_x = snap(vref.x + island_side / 2 + routing.wide_space() + kit.rule("Mim_c"), up=True)
