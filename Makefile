@@ -29,11 +29,16 @@ gmid: $(GMID)
 switch: $(SWITCH)
 
 # SIZING AND DRAWING
+# the sequencer is compiled with each design's reset code and calibration window
 draw: $(GMID) $(SWITCH)
 	$(PYTHON) -m waitcalsizer draw designs/$(DESIGN).toml
+	$(PYTHON) -m waitcalsizer.sequencer compile --sizing build/$(DESIGN)/sizing.json --out build/$(DESIGN)
 
 designs: $(GMID) $(SWITCH)
-	for design in $(DESIGNS); do $(PYTHON) -m waitcalsizer draw designs/$$design.toml || exit 1; done
+	for design in $(DESIGNS); do \
+		$(PYTHON) -m waitcalsizer draw designs/$$design.toml || exit 1; \
+		$(PYTHON) -m waitcalsizer.sequencer compile --sizing build/$$design/sizing.json --out build/$$design || exit 1; \
+	done
 
 # RESULT TABLES
 # Exit 1 means that listed comparisons fail, and the table records them. A crash also exits with 1,
