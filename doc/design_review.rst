@@ -24,7 +24,7 @@ First review
      - S3 eight times wider cannot fail the offset row, because its charge cancels in the merged sequence and no range limit separates one S3 from eight.
      - blocker
      - The closed-loop topology takes the offset out of the calibration code, and the sequencer flags a calibration code outside an explicit window of twice the worst S3 charge plus kT/C and the residual offset.
-     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). Not built yet: the S3 fault entry on the offset row and the sequencer's window flag test (signoff/pending, capfe:fault:s3_eight_wide).
+     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). The sequencer's window flag one code inside and outside each end of the window (tests/test_sequencer.py::test_window_flag_at_each_edge). Not built yet: the S3 fault entry on the offset row (signoff/pending, capfe:fault:s3_eight_wide).
    * - 3
      - A planted residual charge drawn as series R-C branches beside Cr and Cs cancels, because PHI_R and PHI_S are complementary.
      - serious
@@ -34,12 +34,12 @@ First review
      - The residual-charge formula had the wrong sign, units and factor for merged readings.
      - serious
      - dC = (R+ - R-)/2 and q/VDD = (R+ + R-)/2, both in fF.
-     - The pair arithmetic with a worked case of each sign of q and in both orders (tests/test_thesis.py::test_pair_with_positive_charge, test_pair_with_negative_charge, test_pair_in_both_orders), and the closed forms of the merged reading, the pair and the trim set against a sympy derivation from charge conservation on X, with equation A.1 and every sequence of table A.1 (tests/test_derivation.py). Not built yet: the dual sequence and the pair bench that uses it (signoff/pending, capfe:sequence:pair).
+     - The pair arithmetic with a worked case of each sign of q and in both orders (tests/test_thesis.py::test_pair_with_positive_charge, test_pair_with_negative_charge, test_pair_in_both_orders), and the closed forms of the merged reading, the pair and the trim set against a sympy derivation from charge conservation on X, with equation A.1 and every sequence of table A.1 (tests/test_derivation.py). The dual sequence as the sequencer's mode 1, with its phases in every clock and codes of both signs (tests/test_sequencer.py::test_measurement_clock_by_clock, test_codes_of_both_signs). Not built yet: the pair bench that uses it (signoff/pending, capfe:sequence:pair).
    * - 5
      - The range budget started at mid code with typical values, so a 4 % difference with 500 fF added could end at code 0 or 1023 and read 0.5 fF wrong without a flag.
      - serious
      - Every share at its worst corner, the span divided by 0.9, the Cr - Cs mismatch and kT/C added, the reset code offset by the S3 share, and an end-code flag in the sequencer.
-     - The sizing tests of the budget: every share added and divided by 0.9 (tests/test_sizing.py::test_span_adds_every_share), the mismatch share against a hand calculation (test_mismatch_share_by_hand), the worst corner of each share named and following the facts in either order (test_worst_corners_are_named, test_worst_corner_follows_the_facts_in_either_order), and the offset reset code with its window inside the codes (test_review_5_reset_code_and_window_fit_the_codes). Not built yet: the crossing run at the range edge and the sequencer's end-code test.
+     - The sizing tests of the budget: every share added and divided by 0.9 (tests/test_sizing.py::test_span_adds_every_share), the mismatch share against a hand calculation (test_mismatch_share_by_hand), the worst corner of each share named and following the facts in either order (test_worst_corners_are_named, test_worst_corner_follows_the_facts_in_either_order), the offset reset code with its window inside the codes (test_review_5_reset_code_and_window_fit_the_codes), and the sequencer's end-code flag on codes 0 and 1023 and the codes next to them, in either conversion (tests/test_sequencer.py::test_end_code_flag). Not built yet: the crossing run at the range edge.
    * - 6
      - One DAC MSB unit removed cannot fail the 0.1 fF dC error row, because it moves a reading by 1 LSB only where the two codes straddle code 512.
      - serious

@@ -21,7 +21,8 @@ On a fresh machine with the tools listed below, from the repository's root:
 | the IHP SG13G2 kit under $PDK_ROOT | models, rule values, layer table, xschem symbols |
 | xschem | netlists the generated schematics |
 | KLayout | the kit's PCells, in the geometry comparison tests only |
-| ngspice | benches and device data |
+| ngspice | benches and device data, with d_cosim's Icarus shim (ivlng.so) in ../lib/ngspice beside the program |
+| Icarus Verilog 13 (iverilog, vvp) | compiles the sequencer rtl/capfe_seq.v, whose .vvp the shim loads only from its own Icarus version |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which is the list of what is not built or not met yet.
@@ -31,7 +32,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | Target | What it does |
 |---|---|
 | `make` | sizes and draws capfe90 (`make draw DESIGN=capfe26` for the other pair) |
-| `make designs` | sizes and draws both designs, with the capfe_caps table in build/NAME/results/ |
+| `make designs` | sizes and draws both designs, with the capfe_caps table in build/NAME/results/ and the sequencer compiled with each design's codes (build/NAME/capfe_seq.vvp) |
 | `make results` | runs the benches of capfe_switch on both designs and writes their tables to build/NAME/results/ (listed comparisons that fail are recorded there and do not stop make) |
 | `make schematics` | refreshes the committed schematics, symbols and testbenches in xschem/NAME/, the result tables in doc/results/NAME/ and doc/sizing_capfe90.txt from the build |
 | `make test` | builds both designs and their result tables, then runs pytest |
@@ -48,6 +49,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | waitcalsizer/ | the package: inputs, device data, sizing, the thesis's bookkeeping, schematic writer and templates, layout primitives and generators, own checks, benches |
 | benches/ | ngspice deck templates of the device data, the studies and the cell benches |
 | designs/ | input files capfe90.toml and capfe26.toml |
+| rtl/ | the sequencer and SAR register capfe_seq.v |
 | xschem/ | generated schematics, symbols and testbenches, committed, one folder per design |
 | signoff/ | the signoff configurations, the locked limits copies and the pending list |
 | doc/ | design notes, the sizing report of capfe90 and the table of review findings |
