@@ -5,7 +5,7 @@ PYTHON = $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all draw designs results schematics test signoff gmid switch ktc mismatch injection switch-benches dac-steps dac-timing extracted-fixture clean
+.PHONY: all draw designs results schematics test signoff gmid switch ktc mismatch injection switch-benches dac-steps dac-timing measure-study extracted-fixture clean
 
 all: draw
 
@@ -29,16 +29,12 @@ gmid: $(GMID)
 switch: $(SWITCH)
 
 # SIZING AND DRAWING
-# the sequencer is compiled with each design's reset code and calibration window
+# draw also compiles the sequencer with the design's reset code and calibration window
 draw: $(GMID) $(SWITCH)
 	$(PYTHON) -m waitcalsizer draw designs/$(DESIGN).toml
-	$(PYTHON) -m waitcalsizer.sequencer compile --sizing build/$(DESIGN)/sizing.json --out build/$(DESIGN)
 
 designs: $(GMID) $(SWITCH)
-	for design in $(DESIGNS); do \
-		$(PYTHON) -m waitcalsizer draw designs/$$design.toml || exit 1; \
-		$(PYTHON) -m waitcalsizer.sequencer compile --sizing build/$$design/sizing.json --out build/$$design || exit 1; \
-	done
+	for design in $(DESIGNS); do $(PYTHON) -m waitcalsizer draw designs/$$design.toml || exit 1; done
 
 # RESULT TABLES
 # Exit 1 means that listed comparisons fail, and the table records them. A crash also exits with 1,
@@ -86,6 +82,14 @@ dac-steps: draw
 
 dac-timing: draw
 	$(PYTHON) -m waitcalsizer.dac_bench timing --sizing build/$(DESIGN)/sizing.json --netlist $(DAC_NETLIST)
+
+# the measure bench on the extracted capfe (signoff extract signoff/$(DESIGN).toml capfe writes it): its codes at a
+# ten times smaller step, the short form's clock against the design's, and the drift of X with nothing switching
+CAPFE_NETLIST ?= build/extracted/capfe.spice
+CORNER ?= tt
+
+measure-study: draw
+	$(PYTHON) -m waitcalsizer.measure_bench study --sizing build/$(DESIGN)/sizing.json --netlist $(CAPFE_NETLIST) --corner $(CORNER) --out build/measure_study/$(DESIGN)_$(CORNER)
 
 # committed summary of signoff's extraction of D, which tests/test_parasitics.py sets the sizing's estimate against
 extracted-fixture: draw

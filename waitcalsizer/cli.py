@@ -7,7 +7,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from waitcalsizer import caps, cmp_bench, cmp_cell, dac, dac_bench, facts, inputs, schematic, sizing, switch_cell, tables, top_cell
+from waitcalsizer import (
+    caps, cmp_bench, cmp_cell, dac, dac_bench, facts, inputs, measure_bench, schematic, sequencer, sizing, switch_cell, tables, top_cell,
+)
 from waitcalsizer.errors import ToolError
 
 
@@ -108,6 +110,9 @@ def draw(design: inputs.Design, out: Path, gmid: Path, switch_facts: Path) -> No
     top_gds = out / f"{top_cell.TOP_CELL}.gds"
     top_layout.write(plan, switch_sizes, dac_plan, dac.drivers_from(result), top_gds)
     print(f"{design.name}: {top_cell.TOP_CELL}: schematic {top_schematic}, netlist {top_netlist}, layout {top_gds}")
+    vvp = sequencer.compile(result, out)
+    forms = measure_bench.draw_forms(result, out, vdd=design.vdd)
+    print(f"{design.name}: sequencer {vvp}, measure decks " + ", ".join(str(drawn.deck) for drawn in forms.values()))
 
     results = out / "results" / "capfe_caps.md"
     _write(results, tables.caps_table(design.name, plan, result["capacitance"]["cc_ff"], out / "capfe_caps.gds"))

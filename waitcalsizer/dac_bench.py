@@ -292,22 +292,22 @@ def step_checks(chosen: dict, finer: dict) -> list[Check]:
     return checks
 
 
-def with_cell(deck: str, netlist: Path) -> str:
-    """DECK with its schematic capfe_dac replaced by the one in NETLIST, extracted or drawn."""
+def with_cell(deck: str, netlist: Path, name: str = dac.TOP_CELL, names=dac.PORTS) -> str:
+    """DECK with its schematic cell NAME (capfe_dac) replaced by the one in NETLIST, extracted or drawn."""
     try:
-        ports, cell = simulation_cell(Path(netlist).read_text())
+        ports, cell = simulation_cell(Path(netlist).read_text(), name, names)
     except OSError as error:
         raise DacBenchError(f"cannot read the netlist {netlist} ({error.strerror})") from None
     lines = deck.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", dac.TOP_CELL]]
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
     if len(starts) != 1:
-        raise DacBenchError(f"the deck has {len(starts)} .subckt {dac.TOP_CELL} lines, expected one")
+        raise DacBenchError(f"the deck has {len(starts)} .subckt {name} lines, expected one")
     start = starts[0]
     end = next((index for index in range(start, len(lines)) if lines[index].strip().lower().startswith(".ends")), None)
     if end is None:
-        raise DacBenchError(f"the deck has no .ends after .subckt {dac.TOP_CELL}")
+        raise DacBenchError(f"the deck has no .ends after .subckt {name}")
     if tuple(word.upper() for word in lines[start].split()[2:]) != tuple(port.upper() for port in ports):
-        raise DacBenchError(f"{netlist} orders the ports of {dac.TOP_CELL} unlike the deck")
+        raise DacBenchError(f"{netlist} orders the ports of {name} unlike the deck")
     return "\n".join(lines[:start] + cell.splitlines() + lines[end + 1 :]) + "\n"
 
 
@@ -380,8 +380,8 @@ def _code(sizing: dict, *keys: str) -> int:
     return value
 
 
-def simulation_cell(text: str) -> tuple[tuple, str]:
-    """Ports and text of the capfe_dac subcircuit of a netlist, with every kit device called as a subcircuit.
+def simulation_cell(text: str, name: str = dac.TOP_CELL, names=dac.PORTS) -> tuple[tuple, str]:
+    """Ports and text of the subcircuit NAME (capfe_dac) of a netlist, with every kit device called as a subcircuit.
 
     The schematic's LVS netlist names the kit devices M and C, while the kit's ngspice models define them
     as subcircuits, so ngspice needs X in front of them. Parasitic elements are kept as they are.
@@ -392,16 +392,16 @@ def simulation_cell(text: str) -> tuple[tuple, str]:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    headers = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", dac.TOP_CELL]]
+    headers = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
     if len(headers) != 1:
-        raise DacBenchError(f"netlist has {len(headers)} .subckt {dac.TOP_CELL} lines, expected one")
+        raise DacBenchError(f"netlist has {len(headers)} .subckt {name} lines, expected one")
     start = headers[0]
     ends = [index for index in range(start + 1, len(lines)) if lines[index].strip().lower().startswith(".ends")]
     if not ends:
-        raise DacBenchError(f"netlist has no .ends after .subckt {dac.TOP_CELL}")
+        raise DacBenchError(f"netlist has no .ends after .subckt {name}")
     ports = tuple(lines[start].split()[2:])
-    if sorted(port.upper() for port in ports) != sorted(dac.PORTS):
-        raise DacBenchError(f"{dac.TOP_CELL} has ports {' '.join(ports)}, expected {' '.join(dac.PORTS)}")
+    if sorted(port.upper() for port in ports) != sorted(names):
+        raise DacBenchError(f"{name} has ports {' '.join(ports)}, expected {' '.join(names)}")
 
     body = [lines[start]]
     devices = 0
@@ -416,7 +416,7 @@ def simulation_cell(text: str) -> tuple[tuple, str]:
         body.append(line)
     body.append(lines[ends[0]].strip())
     if not devices:
-        raise DacBenchError(f"{dac.TOP_CELL} holds no kit device")
+        raise DacBenchError(f"{name} holds no kit device")
     return ports, "\n".join(body) + "\n"
 
 

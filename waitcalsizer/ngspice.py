@@ -48,7 +48,7 @@ def render(bench_dir: Path, template: str, **values) -> str:
 
 # RUNS
 
-def run_deck(deck: str, folder, names=(), ngspice: str = "ngspice", name: str = "deck.cir", stale=()) -> Run:
+def run_deck(deck: str, folder, names=(), ngspice: str = "ngspice", name: str = "deck.cir", stale=(), guard_s: float = HANG_GUARD_S) -> Run:
     """Runs one deck in its own folder on one thread and reads the results asked for from what it printed."""
     folder = Path(folder)
     source = folder / name
@@ -70,10 +70,10 @@ def run_deck(deck: str, folder, names=(), ngspice: str = "ngspice", name: str = 
     start = time.perf_counter()
     try:
         process = subprocess.run(
-            [program, "-b", name], cwd=folder, env=environment, capture_output=True, text=True, timeout=HANG_GUARD_S
+            [program, "-b", name], cwd=folder, env=environment, capture_output=True, text=True, timeout=guard_s
         )
     except subprocess.TimeoutExpired:
-        raise RunError(f"{source}: ngspice did not end within {HANG_GUARD_S} s") from None
+        raise RunError(f"{source}: ngspice did not end within {guard_s:g} s") from None
     seconds = time.perf_counter() - start
     (folder / "ngspice.log").write_text(process.stdout)
     (folder / "ngspice.err").write_text(process.stderr)

@@ -40,6 +40,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | `make gmid`, `make switch` | the device data that the sizing reads |
 | `make ktc`, `make mismatch`, `make injection`, `make switch-benches` | studies outside CI: the kT/C study, the Monte Carlo check of the Pelgrom terms, S3's charge against equation 4.1, and the benches of capfe_switch |
 | `make dac-steps`, `make dac-timing` | studies outside CI on the extracted capfe_dac (build/extracted/capfe_dac.spice): the dac bench at a ten times smaller step, and 23 clocks of SAR codes at two steps |
+| `make measure-study` | a study outside CI on the extracted capfe (build/extracted/capfe.spice, from `signoff extract signoff/capfe90.toml capfe`) at CORNER (default tt): the measure bench at its step and at a ten times smaller one, the short form at 500 kHz against the design's clock, and the drift of X with nothing switching, into build/measure_study/ |
 | `make extracted-fixture` | refreshes tests/fixtures/extracted/capfe_dac_d.json, signoff's extraction of D, against which the tests hold the sizing's estimate |
 
 ## Repository
