@@ -149,4 +149,4 @@ Probe of simulation accuracy
      - A floating node on 1024 cap_cmim units drifted by 0.5 to 1.9 LSB over 230 us, depending on the step options.
      - serious
      - The drift is measured on the block, the step options are chosen where it is least, and it gets a line in the error budget.
-     - The dac bench prints D's drift with nothing switching (dac_drift_lsb, within 0.002 LSB over 2.8 us on the extracted capfe_dac), and make dac-steps and make dac-timing compare step options on it (doc/capfe_dac.md). Not built yet: the drift run of the whole block over a merged measurement.
+     - The dac bench prints D's drift with nothing switching (dac_drift_lsb, within 0.002 LSB over 2.8 us on the extracted capfe_dac), and make dac-steps and make dac-timing compare step options on it (doc/capfe_dac.md). On the whole block, make measure-study runs capfe with RST low and nothing switching over one merged measurement at two steps and two step options: about +1 LSB at the chosen options (trapezoidal rule, reltol 1e-4) at both a 100 ns and a 10 ns step, and +0.81 and -0.76 LSB with Gear (doc/capfe.md). The error budget has no line for it yet.
