@@ -105,8 +105,15 @@ class Placed:
         return self.device.terminals[key].box.transformed(self.trans)
 
 
-def place(canvas: RoutingCanvas, device: mos.Mos, x: float, y: float, mirror: bool = False, keys: str = "GSD") -> Placed:
-    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+def orientation(mirror: bool, flip: bool) -> int:
+    """DTrans code of a device mirrored left to right (MIRROR), upside down (FLIP) or both."""
+    return {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[mirror, flip]
+
+
+def place(canvas: RoutingCanvas, device: mos.Mos, x: float, y: float, mirror: bool = False, keys: str = "GSD",
+          flip: bool = False) -> Placed:
+    trans = db.DTrans(orientation(mirror, flip), db.DVector(x, y))
     canvas.cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
     placed = Placed(device, trans)
 
@@ -129,6 +136,6 @@ def union(boxes) -> db.DBox:
 
 
 def tie(canvas: RoutingCanvas, placed: Placed, rail: db.DBox) -> None:
-    """Metal1 from the source column of PLACED straight down to the ring side RAIL."""
+    """Metal1 from the source column of PLACED straight to the ring side RAIL, below or above it."""
     source = placed.piece("S")
-    canvas.box("Metal1", db.DBox(source.left, rail.bottom, source.right, source.top))
+    canvas.box("Metal1", db.DBox(source.left, min(rail.bottom, source.bottom), source.right, max(rail.top, source.top)))
