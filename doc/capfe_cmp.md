@@ -47,9 +47,80 @@ The sizing takes M2, MP2 and MC from the gm/ID tables at gm/ID 15 and 8, at the 
 
 ## Layout
 
-The layout is drawn by waitcalsizer/layout/cmp_layout.py from the device list. It has five rows, each in its own guard ring, three NMOS rows in substrate rings and two PMOS rows in well rings. M1 and M2 are each drawn as two halves placed diagonally about a common centre, MP1 and MP2 as halves in the order MP1 MP2 MP2 MP1, and the latch pairs side by side in the same orientation. X runs alone on the left in the lowest track of each channel, and PRE runs between VSS wires. signoff's LVS gives a bounding box of 3535.7 um2.
+The layout is drawn by waitcalsizer/layout/cmp_layout.py from the device list. It has five rows, each in its own guard ring, three NMOS rows in substrate rings and two PMOS rows in well rings. The pair fills the two lowest rows, M1 and M2 each drawn as two halves placed diagonally about a common centre, and the mirror fills the third, with MP1 and MP2 as halves in the order MP1 MP2 MP2 MP1. The two upper rows hold the bias, MC and MH on the left and the latch with its output stage in a mirrored block at the right, next to the bus columns. X runs alone on the left in the lowest track of each channel and never meets PRE.
 
-signoff's extraction has no capacitance between PRE and X. X carries 41.7 fF of wiring capacitance, most of it inside the two halves of M2.
+In the block every device of the left half has its partner drawn as its mirror image (ML1 and ML2, ML3 and ML4, ML5 and ML6, ML7 and ML8, ML9 and ML10, MIN2 and MIN1, MIP2 and MIP1, MS1 to MS4 and MR1 to MR4). ML0 has no partner, so it is drawn on the axis as two mirrored halves of 1/0.45 um, which LVS merges into the one device of the schematic. The upper row faces down, and both rows of the block are routed in the one channel between them. Every track of that channel is its own mirror image once each net is exchanged for its complement:
+
+- a net and its complement share a track where they lie apart (DP and DN, ONB and OPB, SP and RP);
+- the cross-coupled pairs (ON and OP, CMP and QN) take two adjacent tracks between VSS wires;
+- CLK and LS lie symmetric about the axis, and a wire that leaves the block on one side is drawn to the block's edge on the other.
+
+The preamplifier's nodes never enter the latch's channel. The lower row takes PRE, HOLD, RST, C and TAIL down on Metal4 into the channel under it, which carries only M besides them. There PRE, HOLD and RST lie over M, TAIL and C, bounded by VSS wires. PRE has two empty tracks below it and one above, and HOLD takes the next track up. RST runs on the top track between VSS wires, so the drops of the other nets cross it nowhere. MH stands right of the block, drawn mirrored, so that its gate (RST) lies right of its source and drain.
+
+On the right the buses run in the order VDD, VSS, PRE, VREF, RST, CLK, CMP, C, M, TAIL and HOLD. PRE has an empty column on each side and a VSS column beyond each. RST has a VSS column on both sides, and one more stands between CLK and CMP. CH is centred over the block, so that its VSS bottom plate covers both halves alike, and CP sits below it at the right end.
+
+signoff's LVS gives a bounding box of 3387.7 um2 (80.5 by 42.1 um). The ports are on Metal4 at the cell edge:
+
+| Port | Edge | x (um) |
+|---|---|---|
+| X | lower, at the left corner | -0.96 |
+| VDD | upper | 72.04 |
+| VSS | upper | 72.45 |
+| PRE | upper | 73.27 |
+| VREF | upper | 74.50 |
+| RST | upper | 75.32 |
+| CLK | upper | 76.14 |
+| CMP | upper | 76.96 |
+
+The upper ports lie at y = 40.18 um. Before this layout they lay at 66.33 to 69.2 um on the upper edge at y = 44.355 um, at one column pitch without the VSS columns between them.
+
+### Couplings after extraction
+
+The figures come from `signoff extract signoff/capfe90.toml capfe_cmp` and are summed over the pieces of each net. The earlier layout is that of commit 96d902a.
+
+| Pair | Earlier layout (fF) | This layout (fF) |
+|---|---|---|
+| RST to VREF | 2.96 | 0.009 |
+| RST to C | 7.80 | 0.000 |
+| RST to HOLD | 7.68 | 0.076 |
+| RST to PRE | 1.27 | 0.53 |
+| CMP to ONB / QN to OPB | 6.54 / 2.21 | 0.98 / 0.92 |
+| CMP to OPB / QN to ONB | 0.89 / 0.62 | 0.11 / 0.09 |
+| ON to OPB / OP to ONB | 6.09 / 1.64 | 0.49 / 0.51 |
+| DN to OP / DP to ON | 6.28 / 8.22 | 0.55 / 0.52 |
+| DP to CLK / DN to CLK | 7.94 / 6.39 | 0.53 / 0.53 |
+| CMP to CLK / QN to CLK | 2.18 / 0.10 | 0.16 / 0.15 |
+| PRE, all wiring | 67.1 | 22.9 |
+| X, all wiring | 41.7 | 41.7 |
+
+Over every pair of the latch's own nets (DP, DN, LS, ON, OP, ONB, OPB, SP, RP, CMP, QN and CLK), a coupling and its mirror image now differ by at most 0.09 fF. From a latch net to any other net they differ by at most 0.11 fF, except for CMP's load to VSS, which is taken up below. signoff's extraction still finds no capacitance between PRE and X.
+
+### Still unmet
+
+- CMP to ONB is 0.98 fF against CMP to OPB at 0.11 fF. MS3 joins ONB to CMP and MR3 joins OPB to QN, so the two figures of each output stay apart. Their mirror images agree (QN to OPB 0.92 fF, QN to ONB 0.09 fF), and ONB and OPB see a total load from CMP and QN of 1.07 and 1.03 fF.
+- CMP carries 13.4 fF to VSS against QN's 9.0 fF, from its wire out to its column and from the column itself. The top cell will add the load of its own CMP wire.
+- PRE and HOLD, the latch's two inputs, differ in their couplings to the preamplifier's nodes (PRE to M 2.3 fF, PRE to VDD 2.7 fF, PRE to NG 0.8 fF), because PRE is the preamplifier's output.
+
+### Why PRE's wiring must stay small
+
+This layout is the last of three forms tried against cmp_step. The earlier layout's figures are those of the signoff run on commit 3c78045. The three forms were run with `signoff sim signoff/capfe90.toml cmp_step --corner tt,ss_cold,ff_hot -j 3`, the first two on working copies of cmp_layout.py that were not committed:
+
+| Form | PRE's wiring (fF) | cmp_step at tt / ss_cold / ff_hot (LSB) |
+|---|---|---|
+| earlier layout | 67.1 | 1.41 / no figure / no figure |
+| RST shielded, latch block mirrored at the left end | 82.1 | 1.375 / no figure / 0.969 |
+| block at the right end, PRE with empty tracks, CH centred | 30.1 | 0.094 / 0.656 / 0.031 |
+| preamplifier's nodes below the latch's channel (this layout) | 22.9 | 0.094 / 0.500 / 0.031 |
+
+In the first form the null had already come back to within 9 LSB, yet the step stayed at 1.4 LSB. PRE then carried 82 fF of wiring, most of it sidewall capacitance to the VSS wires beside it, which Magic counts at about 0.23 fF/um a side at the least space. After an overdrive PRE sits at a rail and must come back within the 8 us before the next decision. We reran that form's tt deck by hand with PRE's wiring capacitors changed:
+
+| PRE's wiring in the deck | cmp_step at tt (LSB) |
+|---|---|
+| as extracted, 82 fF | 1.375 |
+| halved | 0.281 |
+| removed | 0.031 |
+
+In the second form C and TAIL still ran through the block. Its waveforms at ss_cold showed PRE 240 mV up for every half period that CLK was high, because CLK coupled to the cascode node C by 8.8 fF and MC's current dipped with each edge. Taking the preamplifier's nodes out of the latch's channel removed that coupling and brought cmp_pre_move at ss_cold back from 6.8 to 19.3.
 
 ## Testbenches and rows
 
@@ -63,27 +134,23 @@ Every bench is an xschem testbench (xschem/NAME/tb_cmp_offset.sch, tb_cmp_ac.sch
 | cmp_step | cmp_pre_move (own) | PRE's move 8 us after 0.5 LSB of charge at X over the latch's rms noise, the smaller of C_X and C_X + 500 fF | at least 3 |
 | cmp_step | cmp_step (own) | the least step at X resolved in both directions after an overdrive of 256 LSB the other way, the worst of four cases | at most 0.5 LSB |
 
-cmp_step runs in capfe90's configuration only, because it takes 370 to 470 s a corner on the extracted cells.
+cmp_step runs in capfe90's configuration only, because it takes about 570 s a corner on the extracted cells on this shared machine.
 
-The extracted figures come from `signoff run signoff/capfe90.toml` on the commit that adds this note, and the schematic figures from `signoff sim --schematic` of a scratch configuration on the same cells:
+The extracted figures come from `signoff run signoff/capfe90.toml -j 3` on commit 12d55be, and the schematic figures from `signoff sim --schematic` of a scratch configuration on the cells of commit 3c78045, whose schematic this layout leaves unchanged:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cmp_phase_margin (degrees), schematic / extracted | 67.3 / 66.6 | 69.6 / 68.9 | 65.2 / 64.4 |
-| cmp_noise (uV), schematic / extracted | 11.00 / 9.04 | 9.49 / 7.86 | 11.70 / 9.38 |
-| cmp_pre_move, schematic / extracted | 21.4 / 18.5 | 22.1 / 16.4 | 17.3 / 18.7 |
-| cmp_step (LSB), schematic / extracted | 0.125 / 1.41 | 0.219 / no figure | 0.156 / no figure |
+| cmp_phase_margin (degrees), schematic / extracted | 67.3 / 66.2 | 69.6 / 68.6 | 65.2 / 64.0 |
+| cmp_noise (uV), schematic / extracted | 11.00 / 9.90 | 9.49 / 8.58 | 11.70 / 10.40 |
+| cmp_pre_move, schematic / extracted | 21.4 / 20.3 | 22.1 / 19.3 | 17.3 / 18.8 |
+| cmp_step (LSB), schematic / extracted | 0.125 / 0.094 | 0.219 / 0.500 | 0.156 / 0.031 |
+| null with C_X / C_X + 500 fF (LSB), extracted | 7.3 / -2.5 | 8.3 / 1.5 | 5.9 / -7.4 |
 
-The raw offset of 40 samples at tt has a sigma of 0.948 mV on the schematic and 0.827 mV extracted, against the stretch row's 2 mV. capfe90's whole signoff run took 635 s on 8 cores, most of it in the three runs of cmp_step. Its mean lies near 3.8 mV, which is the latch's kickback threshold and cancels in the closed loop.
+Every row holds at every corner. The null is the charge at X, in LSB, at which the first decision after the release flips. It lies within 9 LSB of the balance, where the earlier layout put it at -110 to -282 LSB, so it sits well inside the calibration window (codes 442 to 582 about the reset code 525 in capfe90). At ss_cold cmp_step reads exactly its limit of 0.5 LSB. The search steps by 1/32 LSB, so the row has no margin there.
 
-### cmp_step fails on the extracted cells
+The raw offset of 40 samples at tt has a sigma of 0.948 mV on the schematic and 0.897 mV extracted, against the stretch row's 2 mV. Its mean lies near 3.65 mV, which is the latch's kickback threshold and cancels in the closed loop. capfe90's whole signoff run took 18 min 34 s on 3 cores of this shared machine, most of it in the three runs of cmp_step. Its verdict is FAIL only because signoff/pending still lists cmp_step, under which nothing fails now.
 
-On the schematic the comparator resolves 0.125 to 0.219 LSB. On the extracted cells it resolves 1.41 LSB at tt and finds no threshold at all at ss_cold and ff_hot, so the row fails and is listed in signoff/pending. Two faults of the layout cause it:
-
-- RST couples to VREF by 3.0 fF, to C by 7.8 fF and to HOLD by 7.7 fF. When RST falls at tt, VREF drops 11.6 mV and X 9.5 mV, where the schematic drops 0.67 and 1.0 mV. The null moves to about -110 to -134 LSB with C_X and -236 to -282 LSB with 500 fF added, far outside the calibration window.
-- The latch and output nodes are loaded unequally: CMP to ONB 6.5 fF against CMP to OPB 0.9 fF, ON to OPB 6.1 fF against OP to ONB 1.6 fF, DN to OP 6.3 fF against DP to ON 8.2 fF. In a probe at ss_cold the latch kept CMP at 1 with PRE 233 mV above HOLD.
-
-The mend is a balanced latch and output layout and a shielded RST. It waits for the next change of cmp_layout.py.
+capfe26 uses the same layout. `signoff sim signoff/capfe26.toml cmp_ac --corner tt,ss_cold,ff_hot -j 3` on commit 12d55be gives a phase margin of 66.6, 69.1 and 64.2 degrees and noise of 10.75, 9.36 and 11.06 uV at tt, ss_cold and ff_hot.
 
 ### Hand checks
 
@@ -100,6 +167,8 @@ Most of the preamplifier's noise comes from MNB, the 1/2 um bias diode mirrored 
 
 ## What was not run
 
+- cmp_step and cmp_pre_move in capfe26's configuration, and the comparator's offset bench there.
+- The schematic figures above were not repeated, because this change leaves the schematic as it was.
 - Mismatch samples of the own rows, and the crossing corners.
 - The reset-settling transient of X to 0.1 LSB with the real preamplifier, which waits for the whole block (signoff/pending).
 - The leakage of HOLD at 125 C over a merged measurement.
