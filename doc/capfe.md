@@ -27,16 +27,16 @@ waitcalsizer/layout/top_layout.py draws the four cells into one layout and place
 - BR, BS, PHI_R and PHI_S run on Metal3 tracks in the same channel, right of X's stack by more than 15 um. PHI_R and PHI_S leave on the right edge of capfe.
 - VDD and VSS climb the left side from the DAC's rails to two rails over the comparator. The switch's rings, the comparator's supply pins and, on Metal5, the caps' dummy ring join them.
 
-Every port is labelled on metal in the top cell. signoff's checks of capfe on the commit that adds this note (`signoff run` of a scratch configuration with capfe alone, `--only drc,lvs,pex`):
+Every port is labelled on metal in the top cell. signoff's checks of capfe after capfe_cmp's layout was mended (merge 9b7160d, `signoff run` of a scratch configuration with capfe alone, `--only drc,lvs,pex`, extraction with resistance):
 
 | Figure | capfe90 | capfe26 |
 |---|---|---|
-| area (bounding box, the locked row is at most 100 000 um2) | 37 507 um2 | 35 301 um2 |
-| DRC | 8 s, clean | 6 s, clean |
-| LVS | 2 s, clean | 2 s, clean |
-| extraction with resistance | 5 s | 4 s |
+| area (bounding box, the locked row is at most 100 000 um2) | 36 863 um2 | 34 657 um2 |
+| DRC | 6 s, clean | 6 s, clean |
+| LVS | 2 s, clean | 1 s, clean |
+| extraction with resistance | 4 s | 4 s |
 
-The extracted netlist of capfe90 with resistance (`signoff extract signoff/capfe90.toml capfe`) has 3351 nodes, 1339 devices (1024 of them DAC units), 6225 resistors and 1727 capacitors, and 2386 fF of wiring capacitance. Extracted with capacitance only it has the same devices on 66 nets, no resistors and 473 capacitors. Each cap_cmim of the kit adds one inner node in simulation.
+The extracted netlist of capfe90 with resistance (`signoff extract` of that configuration) has 3355 nodes, 1340 devices (1024 of them DAC units), 6260 resistors and 1489 capacitors. Extracted with capacitance only it has the same devices on 66 nets and 407 capacitors. Each cap_cmim of the kit adds one inner node in simulation.
 
 ### Couplings of X after extraction
 
@@ -55,18 +55,18 @@ The routing of capfe adds 0.004 fF to the BR and BS imbalance, 0.017 fF from PRE
 
 The measure bench (xschem/NAME/tb_measure.sch) is an xschem testbench with capfe's symbol, the design's parasitic Cp on X (100 fF for capfe90), a bit clock at the design's 100 kHz and the sequencer through d_cosim, which `waitcalsizer draw` compiles with the design's reset code and calibration window. xschem netlists it into build/NAME/spice/tb_measure.spice. signoff runs it as the command `measure_bench run`, which puts signoff's header and extracted capfe in place of the deck's own models and cells, at every corner and mismatch sample. In this first form the bench runs one merged measurement (sequence 1 with Cr = Cs, nothing planted) and prints both codes, both flags, t_meas_us and, for a valid reading, reading_lsb. The rows that need the trim, the truth and the planted cases are not built.
 
-`signoff sim signoff/capfe90.toml measure --corner tt --samples 0` on the commit that adds this note (capfe extracted with capacitance only):
+`signoff sim signoff/NAME.toml measure --corner tt --samples 0` after capfe_cmp's layout was mended (merge 9b7160d), with capfe extracted with capacitance only:
 
-| Design | code_cal | code_meas | flags | t_meas_us | run |
+| Design | code_cal (window) | code_meas | reading | t_meas_us | run |
 |---|---|---|---|---|---|
-| capfe90 | 372 | 368 | window (442 to 582) | 230 | 30 s on one thread, 33 s in all |
-| capfe26 | 312 | 288 | window (346 to 679) | 230 | 21 s on one thread, 23 s in all |
+| capfe90 | 506 (442 to 582) | 502 | 4 LSB, 0.042 fF | 230 | 20 s on one thread |
+| capfe26 | 532 (346 to 679) | 522 | 10 LSB, 0.045 fF | 230 | 20 s on one thread |
 
-Both calibration codes lie below the window, so the sequencer flags the readings and no value is printed. The cause is capfe_cmp's layout, which couples RST into VREF, C and HOLD (doc/capfe_cmp.md) and moves the comparator's null when RST falls. This is listed in signoff/pending. On the schematic netlist of capfe90 the same bench reads 532 and 533 at tt, inside the window.
+Both readings are valid. Nothing is planted and no truth is measured yet, so the reading holds the true Cr - Cs of the extracted layout as well as the error of the method. In capfe90 the 0.031 fF by which BR couples more to X than BS (above) would account for about 3 of the 4 LSB. Before the mend of capfe_cmp (commit 7fa1713) the calibration codes were 372 and 312, below both windows, and the readings were flagged.
 
 ### Step options
 
-`make measure-study` (`measure_bench study`) runs the bench at a chosen maximum step and at a ten times smaller one, the short form at a 500 kHz bit clock, and a drift deck in which RST falls once and nothing else switches for 23 clocks, all at tt on one thread each. The codes and times of capfe90's extracted block at the options that were tried (capacitance-only extraction unless stated):
+`make measure-study` (`measure_bench study`) runs the bench at a chosen maximum step and at a ten times smaller one, the short form at a 500 kHz bit clock, and a drift deck in which RST falls once and nothing else switches for 23 clocks, all at tt on one thread each. The options were chosen on commit 7fa1713, before capfe_cmp's layout was mended, from these codes and times of capfe90's extracted block (capacitance-only extraction unless stated):
 
 | Options | 100 ns step | 10 ns step | Time at 100 ns / 10 ns |
 |---|---|---|---|
@@ -81,7 +81,16 @@ Both calibration codes lie below the window, so the sequencer flags the readings
 
 Gear moved the measurement code by two or three codes between the two steps, and the trapezoidal rule held both codes within one code, so the bench uses the trapezoidal rule at reltol 1e-4 with a 100 ns maximum step. With Gear at 20 ns and 2 ns the codes moved again (376 / 371 at 20 ns), so a smaller step alone does not settle them. The comparator benches' tolerances keep every small capacitor of the extracted wiring in the step control and make a run last many minutes. With Gear at reltol 1e-3, vntol 1e-7 and chgtol 1e-17 the 10 ns run stopped with "time reversal in Icarus Shim VPI", because d_cosim cannot go back in time when ngspice rejects a step.
 
-Extraction with resistance reads the calibration code two codes higher than capacitance only and the same measurement code, so the reading differs by 2 LSB (0.021 fF). A run with resistance takes 146 s on one thread against 20 s. CI runs capfe with capacitance only, as written in both signoff configurations, and the comparison above stands for the RC check outside CI.
+After the mend, at the chosen options (make measure-study on merge 9b7160d, and one run of the bench on the extraction with resistance):
+
+| Run | code_cal | code_meas | reading | time on one thread |
+|---|---|---|---|---|
+| 100 ns step | 506 | 502 | 4 LSB | 18 s |
+| 10 ns step | 506 | 502 | 4 LSB | 57 s |
+| 100 ns step, extraction with resistance | 507 | 504 | 3 LSB | 141 s |
+| short form at 500 kHz, 100 ns step | 508 | 512 | -4 LSB | 15 s |
+
+The ten times smaller step reads the same codes. Extraction with resistance reads one and two codes higher and the reading one LSB (0.011 fF) lower, in eight times the time. CI runs capfe with capacitance only, as written in both signoff configurations, and this comparison stands for the check with resistance outside CI.
 
 ### Drift of X
 
@@ -89,15 +98,16 @@ With RST low and nothing switching for one merged measurement's time (230 us les
 
 | Options | 100 ns step | 10 ns step |
 |---|---|---|
-| gear, ngspice's tolerances | +0.81 LSB | -0.76 LSB |
-| trapezoidal, reltol 1e-4 | +1.04 LSB | +0.93 LSB |
+| gear, ngspice's tolerances (commit 7fa1713) | +0.81 LSB | -0.76 LSB |
+| trapezoidal, reltol 1e-4 (commit 7fa1713) | +1.04 LSB | +0.93 LSB |
+| trapezoidal, reltol 1e-4 (merge 9b7160d) | -1.92 LSB | -1.79 LSB |
 
-The LSB at X is taken from the sizing (LSB_fF times VDD over C_X). The drift at the chosen options is about 1 LSB over the whole measurement and agrees at the two steps, so it is steady rather than a step artefact. The calibration and the measurement decisions lie about 110 us apart, so it adds about 0.5 LSB to a reading. This is the measured value of the line for floating-node drift in the error budget of one merged reading (capfe architecture, section Error budget of one merged reading).
+The LSB at X is taken from the sizing (LSB_fF times VDD over C_X). At the chosen options the drift agrees at the two steps within 0.13 LSB, so it is a steady movement of the circuit (leakage and the preamplifier settling open loop after RST falls) rather than a step artefact, and it changed sign with the comparator's layout. The calibration and the measurement decisions lie about 110 us apart, so it moves a reading by about 1 LSB (0.01 fF). This is the measured value of the line for floating-node drift in the error budget of one merged reading (capfe architecture, section Error budget of one merged reading).
 
 ### Short form
 
-The short form at a 500 kHz bit clock read 384 and 384 against 372 and 368 at 100 kHz, and took 17 s against 20 s. The cost of a run follows its switching events rather than its length, so the faster clock saves little, and its codes differ by 12 and 16 codes. Every signoff run of the measure bench therefore takes the full form, and the short form is listed in signoff/pending. Which settling the 2 us clock cuts short (PRE, HOLD when RST falls, or D) was not studied.
+The short form at a 500 kHz bit clock read 508 and 512 against 506 and 502 at 100 kHz, a reading of -4 LSB against 4 LSB, and took 15 s against 18 s. The cost of a run follows its switching events rather than its length, so the faster clock saves little, and its measurement code is 10 codes off. Every signoff run of the measure bench therefore takes the full form, and the short form is listed in signoff/pending. Which settling the 2 us clock cuts short (PRE after the phase change, HOLD when RST falls, or D) was not studied.
 
 ### Cost in CI
 
-One full run of the bench costs 20 s to 30 s on one thread at the chosen options on the capacitance-only netlist, and one short run 17 s. CI makes 86 runs of it (two configurations, three corners and 40 samples each), about 43 core minutes in the full form. A bench of six merged measurements will cost about six times as much per run, since the cost follows the switching events.
+One full run of the bench costs about 20 s on one thread at the chosen options on the capacitance-only netlist, and one short run 15 s. CI makes 86 runs of it (two configurations, three corners and 40 samples each), about 29 core minutes in the full form. A bench of six merged measurements will cost about six times as much per run, since the cost follows the switching events.
