@@ -60,7 +60,8 @@ MOVE_AFTER_S = 8e-6
 DECISION_PERIOD_S = 9e-6
 CLOCK_HIGH_S = 0.5e-6
 READ_AFTER_EDGE_S = 0.9e-6
-# RST falling kicks VREF and X apart on the extracted cells, which puts the null past -128 LSB with 500 fF added.
+# The span covers the null of a layout that couples RST into VREF and HOLD (once past -128 LSB with 500 fF added);
+# the mended layout's nulls lie within 9 LSB.
 NULL_SPAN_LSB = 512  # either way
 NULL_SEARCHES = 15
 OVERDRIVE_LSB = 256
