@@ -86,9 +86,9 @@ class TopCanvas(routing.RoutingCanvas):
         else:
             self.box(layer, db.DBox(x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half))
 
-    def to_top(self, x: float, y: float) -> None:
-        """Metal2 to TopMetal2 at one point: the routing stack, then TopVia1 and TopVia2 on square landings."""
-        self.stack(x, y, "Metal2", "Metal5")
+    def to_top(self, x: float, y: float, first: str = "Metal2") -> None:
+        """FIRST to TopMetal2 at one point: the routing stack, then TopVia1 and TopVia2 on square landings."""
+        self.stack(x, y, first, "Metal5")
         self.square("Metal5", x, y, kit.rule("TV1_a") + 2 * kit.rule("TV1_c"))
         self.square("TopVia1", x, y, kit.rule("TV1_a"))
         self.square("TopMetal1", x, y, kit.rule("TV2_a") + 2 * kit.rule("TV2_c"))
@@ -157,22 +157,17 @@ def draw(caps_plan: CapsPlan, switch_sizes: SwitchSizes, dac_plan: DacPlan, driv
     # D: a Metal4 track over the caps joins the switch's exit, the caps' pin and the DAC's spine
     d_level = snap(caps_top + pitch * 2)
     d_switch, d_caps = at["switch"]["D"], at["caps"]["D"]
-    d_spine_x = snap(at["dac"]["D"].top_end().center().x)
+    d_spine_x = snap(dac_spine.center().x)
     canvas.vertical(d_switch.point.x, d_switch.point.x, d_level, d_switch.box.bottom)
     canvas.stack(d_switch.point.x, d_level, "Metal2", "Metal4")
     canvas.box("Metal3", db.DBox(d_caps.box.left, d_caps.box.bottom, d_caps.box.right, d_level + wire / 2))
     canvas.via("Via3", d_caps.point.x, d_level)
     canvas.square("Metal3", d_caps.point.x, d_level, routing.pad())
     canvas.horizontal(d_level, d_switch.point.x, d_spine_x, layer="Metal4")
-    canvas.stack(d_spine_x, d_level, "Metal4", "Metal5")
-    canvas.square("Metal5", d_spine_x, d_level, kit.rule("TV1_a") + 2 * kit.rule("TV1_c"))
-    canvas.square("TopVia1", d_spine_x, d_level, kit.rule("TV1_a"))
-    canvas.square("TopMetal1", d_spine_x, d_level, kit.rule("TV2_a") + 2 * kit.rule("TV2_c"))
-    canvas.square("TopVia2", d_spine_x, d_level, kit.rule("TV2_a"))
-    spine_end = at["dac"]["D"].top_end()
-    if spine_end.width() < tm2:
-        raise LayoutError(f"the DAC's D spine is {spine_end.width():.2f} um wide at its upper end, narrower than TopMetal2's least width")
-    canvas.box("TopMetal2", db.DBox(spine_end.left, spine_end.top - tm2, spine_end.right, d_level + tm2 / 2))
+    canvas.to_top(d_spine_x, d_level, "Metal4")
+    if dac_spine.width() < tm2:
+        raise LayoutError(f"the DAC's D spine is {dac_spine.width():.2f} um wide at its upper end, narrower than TopMetal2's least width")
+    canvas.box("TopMetal2", db.DBox(dac_spine.left, dac_spine.top - tm2, dac_spine.right, d_level + tm2 / 2))
 
     # BOTTOM PLATES AND PHASES: Metal3 tracks in the channel, Metal2 down from the switch
     right_edge = snap(max(outline["switch"].right, dac_spine.right) + 2 * SUPPLY_GAP + SUPPLY_WIDTH, up=True)
