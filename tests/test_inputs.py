@@ -16,7 +16,8 @@ GOOD = {
     "cs": "90 fF",
     "range": "4 %",
     "cp": "100 fF",
-    "ct": "3.4 fF",
+    "c_trim": "340 fF",
+    "trim_ratio": "1 %",
     "vdd": "3.3 V",
     "vdd_tolerance": "10 %",
     "temp_min": "-40 C",
@@ -33,7 +34,8 @@ def with_value(key, value):
 
 def test_shipped_designs_load():
     design = inputs.load(ROOT / "designs" / "capfe90.toml")
-    assert design.cr == 90.0 and design.ct == 3.4 and design.clock == 100.0
+    assert design.cr == 90.0 and design.c_trim == 340.0 and design.trim_ratio == 1.0 and design.clock == 100.0
+    assert design.ct == pytest.approx(3.4)
     assert design.vdd_min == pytest.approx(2.97) and design.vdd_max == pytest.approx(3.63)
     assert inputs.load(ROOT / "designs" / "capfe26.toml").cr == 26.0
 
@@ -52,13 +54,14 @@ def test_missing_key_is_named(key):
         inputs.parse(table)
 
 
-@pytest.mark.parametrize("key, value", [("cr", "90 V"), ("vdd", "3.3 mV x"), ("range", "4 fF"), ("temp_min", "-40 K"), ("clock", "100 kF")])
+@pytest.mark.parametrize("key, value", [("cr", "90 V"), ("vdd", "3.3 mV x"), ("range", "4 fF"), ("temp_min", "-40 K"), ("clock", "100 kF"),
+                                        ("trim_ratio", "1/100"), ("trim_ratio", "0.01 fF"), ("c_trim", "340 f F")])
 def test_wrong_unit_is_named(key, value):
     with pytest.raises(InputError, match=rf"^{key}: "):
         inputs.parse(with_value(key, value))
 
 
-@pytest.mark.parametrize("key", ["cr", "vdd", "clock"])
+@pytest.mark.parametrize("key", ["cr", "vdd", "clock", "c_trim", "trim_ratio"])
 def test_bare_number_is_refused(key):
     with pytest.raises(InputError, match=rf"^{key}: expected a quantity"):
         inputs.parse(with_value(key, 90))
@@ -68,16 +71,18 @@ def test_bare_number_is_refused(key):
 @pytest.mark.parametrize(
     "key, value, others",
     [
-        ("cr", "0.99 fF", {"cs": "1 fF", "ct": "0.02 fF", "range": "20 %"}),
+        ("cr", "0.99 fF", {"cs": "1 fF", "c_trim": "2 fF", "range": "20 %"}),
         ("cr", "10001 fF", {"cs": "10001 fF"}),
-        ("cs", "0.99 fF", {"cr": "1 fF", "ct": "0.02 fF", "range": "20 %"}),
+        ("cs", "0.99 fF", {"cr": "1 fF", "c_trim": "2 fF", "range": "20 %"}),
         ("cs", "10001 fF", {}),
         ("range", "0.09 %", {}),
         ("range", "20.1 %", {}),
         ("cp", "-0.1 fF", {}),
         ("cp", "5001 fF", {}),
-        ("ct", "0.009 fF", {}),
-        ("ct", "1000.1 fF", {"cr": "10000 fF", "cs": "10000 fF", "range": "10 %"}),
+        ("c_trim", "0.99 fF", {}),
+        ("c_trim", "10001 fF", {}),
+        ("trim_ratio", "0.09 %", {}),
+        ("trim_ratio", "100.1 %", {}),
         ("vdd", "1.49 V", {}),
         ("vdd", "3.61 V", {"vdd_tolerance": "0 %"}),
         ("vdd_tolerance", "-0.1 %", {}),
@@ -97,7 +102,7 @@ def test_just_out_of_range(key, value, others):
         inputs.parse(table)
 
 
-SMALLEST = {"cr": "1 fF", "cs": "1 fF", "ct": "0.02 fF", "range": "20 %"}
+SMALLEST = {"cr": "1 fF", "cs": "1 fF", "c_trim": "2 fF", "range": "20 %"}
 LARGEST = {"cr": "10000 fF", "cs": "10000 fF", "range": "10 %"}
 
 
@@ -109,12 +114,14 @@ LARGEST = {"cr": "10000 fF", "cs": "10000 fF", "range": "10 %"}
         ("cr", "10000 fF", LARGEST),
         ("cs", "1 fF", SMALLEST),
         ("cs", "10000 fF", LARGEST),
-        ("range", "0.1 %", {"ct": "0.05 fF"}),
+        ("range", "0.1 %", {"c_trim": "5 fF"}),
         ("range", "20 %", {}),
         ("cp", "0 fF", {}),
         ("cp", "5000 fF", {}),
-        ("ct", "0.01 fF", {}),
-        ("ct", "1000 fF", LARGEST),
+        ("c_trim", "1 fF", {}),
+        ("c_trim", "10000 fF", LARGEST | {"trim_ratio": "2 %"}),
+        ("trim_ratio", "0.1 %", {}),
+        ("trim_ratio", "100 %", {"c_trim": "3.4 fF"}),
         ("vdd", "1.5 V", {}),
         ("vdd", "3.6 V", {"vdd_tolerance": "0 %"}),
         ("vdd_tolerance", "0 %", {}),
@@ -135,11 +142,13 @@ def test_on_the_bound_is_accepted(key, value, others):
 
 
 def test_relations():
-    with pytest.raises(InputError, match=r"^ct: .* does not fit"):
-        inputs.parse(with_value("ct", "3.61 fF"))
-    inputs.parse(with_value("ct", "3.6 fF"))
-    with pytest.raises(InputError, match=r"^ct: .* planted difference 2.7"):
-        inputs.parse(with_value("ct", "2.8 fF"))
+    with pytest.raises(InputError, match=r"^c_trim: C_T = c_trim \* trim_ratio = 3.61 fF does not fit"):
+        inputs.parse(with_value("c_trim", "361 fF"))
+    inputs.parse(with_value("c_trim", "360 fF"))
+    with pytest.raises(InputError, match=r"^c_trim: .* does not fit"):
+        inputs.parse(with_value("trim_ratio", "1.07 %"))
+    with pytest.raises(InputError, match=r"^c_trim: .* planted difference 2.7"):
+        inputs.parse(with_value("c_trim", "280 fF"))
     with pytest.raises(InputError, match=r"^cs: "):
         inputs.parse(with_value("cs", "86.3 fF"))
     with pytest.raises(InputError, match=r"^temp_min: "):
@@ -163,6 +172,24 @@ def test_relations():
     ],
 )
 def test_relations_just_past_and_on_the_bound(table, says):
+    if says is None:
+        inputs.parse(table)
+    else:
+        with pytest.raises(InputError, match="^" + re.escape(says)):
+            inputs.parse(table)
+
+
+# C_T of 0.01 to 1000 fF, from c_trim and trim_ratio; LARGEST has a dC range of 1000 fF
+@pytest.mark.parametrize(
+    "table, says",
+    [
+        (with_value("c_trim", "9.99 fF") | {"trim_ratio": "0.1 %"}, "c_trim: C_T = c_trim * trim_ratio = 0.00999 fF is out of range"),
+        (with_value("c_trim", "10 fF") | {"trim_ratio": "0.1 %"}, None),
+        (dict(GOOD, **LARGEST) | {"c_trim": "10000 fF", "trim_ratio": "10.01 %"}, "c_trim: C_T = c_trim * trim_ratio = 1001 fF is out of range"),
+        (dict(GOOD, **LARGEST) | {"c_trim": "10000 fF", "trim_ratio": "10 %"}, None),
+    ],
+)
+def test_ct_bounds_from_both_keys(table, says):
     if says is None:
         inputs.parse(table)
     else:
@@ -194,11 +221,11 @@ def test_temperatures_just_apart_are_accepted():
     ],
 )
 def test_ct_near_a_planted_difference(value, passes):
-    table = with_value("ct", value)
+    table = with_value("c_trim", f"{float(value.split()[0]) * 100:.6g} fF")
     if passes:
-        inputs.parse(table)
+        assert inputs.parse(table).ct == pytest.approx(float(value.split()[0]))
     else:
-        with pytest.raises(InputError, match=r"^ct: .* within 5 % of the planted difference"):
+        with pytest.raises(InputError, match=r"^c_trim: .* within 5 % of the planted difference"):
             inputs.parse(table)
 
 

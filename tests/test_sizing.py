@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -133,7 +134,31 @@ def test_review_7_vcm_decoupling(capfe90):
 
 
 def test_review_1_trim_reference_inside_the_range(capfe90):
-    assert capfe90["budget"]["shares"]["trim"]["inside"]
+    trim = capfe90["budget"]["shares"]["trim"]
+    assert trim["inside"]
+    assert (trim["c_trim_ff"], trim["ratio_pct"]) == (340.0, 1.0) and trim["ct_ff"] == pytest.approx(3.4)
+
+
+# 1 fF stepped by VDD / 100 adds 0.01 fF to C_T = 3.4 fF, so 2.7 fF reads 2.7 * 3.4 / 3.41
+def test_trim_stray_share_by_hand(capfe90):
+    assert sizing.trim_stray_error_ff(3.4, 1.0, 0.01, 2.7) == pytest.approx(-2.7 * 0.01 / 3.41, rel=1e-12)
+    assert sizing.trim_stray_error_ff(3.4, 1.0, 0.01, 2.7) == pytest.approx(-0.0079179, abs=1e-7)
+    assert sizing.trim_stray_error_ff(3.4, 0.0, 0.01, 2.7) == 0.0
+    # a full-supply step of the same stray, the second review's case
+    assert sizing.trim_stray_error_ff(3.4, 1.0, 1.0, 2.7) == pytest.approx(-2.7 / 4.4)
+    trim = capfe90["budget"]["shares"]["trim"]
+    assert trim["stray_error_ff"] == pytest.approx(-2.7 * 0.01 / 3.41, rel=1e-9)
+    assert "trim lead stray         -0.0079  1 fF from the driver's lead to X, on a 2.7 fF reading" in sizing.report_text(capfe90)
+
+
+@pytest.mark.parametrize(
+    "arguments, says",
+    [((0.0, 1.0, 0.01, 2.7), "ct_ff 0.0"), ((3.4, 1.0, 0.0, 2.7), "ratio 0.0"), ((3.4, 1.0, -0.01, 2.7), "ratio -0.01"),
+     (("3.4", 1.0, 0.01, 2.7), "ct_ff '3.4'"), ((3.4, None, 0.01, 2.7), "stray_ff None"), ((3.4, 1.0, 0.01, math.nan), "reading_ff nan")],
+)
+def test_trim_stray_share_refuses_garbled(arguments, says):
+    with pytest.raises(SizingError, match=re.escape(says)):
+        sizing.trim_stray_error_ff(*arguments)
 
 
 def test_supply_just_over_the_budget(monkeypatch):

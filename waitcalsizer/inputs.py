@@ -15,7 +15,8 @@ KEYS = {
     "cs": ("F", "fF", 1.0, 10000.0, "sense capacitance Cs"),
     "range": ("%", "%", 0.1, 20.0, "dC range either way, as a share of Cr"),
     "cp": ("F", "fF", 0.0, 5000.0, "top-node parasitic Cp"),
-    "ct": ("F", "fF", 0.01, 1000.0, "trim capacitance C_T"),
+    "c_trim": ("F", "fF", 1.0, 10000.0, "trim reference C_trim, joined to X"),
+    "trim_ratio": ("%", "%", 0.1, 100.0, "step of the trim driver as a share of VDD"),
     "vdd": ("V", "V", 1.5, 3.6, "nominal supply"),
     "vdd_tolerance": ("%", "%", 0.0, 20.0, "supply tolerance either way"),
     "temp_min": ("C", "C", -55.0, 27.0, "lowest temperature"),
@@ -24,6 +25,7 @@ KEYS = {
 }
 
 PLANTED_PCT = (0.5, 1.0, 3.0)
+CT_LEAST_FF, CT_GREATEST_FF = 0.01, 1000.0
 
 QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Z%]*)\s*$")
 
@@ -39,7 +41,8 @@ class Design:
     cs: float  # fF
     range: float  # % of Cr
     cp: float  # fF
-    ct: float  # fF
+    c_trim: float  # fF
+    trim_ratio: float  # % of VDD
     vdd: float  # V
     vdd_tolerance: float  # %
     temp_min: float  # C
@@ -49,6 +52,11 @@ class Design:
     @property
     def range_ff(self) -> float:
         return self.cr * self.range / 100
+
+    @property
+    def ct(self) -> float:
+        """C_T in fF, the charge of one trim step over VDD."""
+        return self.c_trim * self.trim_ratio / 100
 
     @property
     def planted_ff(self) -> tuple[float, ...]:
@@ -116,11 +124,14 @@ def _check_relations(design: Design) -> None:
         raise InputError("temp_min: must lie below temp_max")
     if abs(design.cr - design.cs) > design.range_ff:
         raise InputError(f"cs: differs from cr by more than the dC range of {design.range_ff:g} fF")
-    if design.ct > design.range_ff:
-        raise InputError(f"ct: {design.ct:g} fF does not fit inside the dC range of {design.range_ff:g} fF")
+    trim = f"c_trim: C_T = c_trim * trim_ratio = {design.ct:g} fF"
+    if not CT_LEAST_FF - 1e-12 <= design.ct <= CT_GREATEST_FF + 1e-9:
+        raise InputError(f"{trim} is out of range, {CT_LEAST_FF:g} to {CT_GREATEST_FF:g} fF")
+    if design.ct > design.range_ff + 1e-12:
+        raise InputError(f"{trim} does not fit inside the dC range of {design.range_ff:g} fF")
     for planted in design.planted_ff:
         if abs(design.ct - planted) < 0.05 * planted - 1e-9:
-            raise InputError(f"ct: {design.ct:g} fF lies within 5 % of the planted difference {planted:g} fF")
+            raise InputError(f"{trim} lies within 5 % of the planted difference {planted:g} fF")
     if design.vdd_max > 3.63 + 1e-9:
         raise InputError(f"vdd_tolerance: the highest supply {design.vdd_max:g} V exceeds the 3.63 V of the HV devices")
 

@@ -29,6 +29,8 @@ GAMMA = 2 / 3  # thermal noise factor of a long channel
 SIGMA = 3
 STEP_LSB = 0.5  # the least step at X the comparator must resolve
 CHARGE_GAIN_FLOOR = 3.0  # PRE's move for STEP_LSB over the latch's rms noise
+TRIM_STRAY_FF = 1.0  # worst stray from the trim driver's lead to X
+STRAY_READING_PCT = 3.0  # of Cr, the reading on which the stray's share is stated
 # Latch figures of the comparator study in build/cmpwork, from transient noise with the latch's channel noise
 # added by hand and from its decision runs. The comparator bench measures them again.
 LATCH_NOISE_V = 1.85e-3  # rms at the latch input, worst at ff_hot
@@ -321,11 +323,37 @@ def _budget(design, facts, every, hold_f, cx_added_f, s3_width, s3_length, resid
                 "latch_corner": latch_corner,
                 "one_side_ff": 2 * s3_ff + symmetric + latch_ff / 2,
             },
-            "trim": {"ff": 0.0, "ct_ff": design.ct, "inside": design.ct <= design.range_ff},
+            "trim": {
+                "ff": 0.0,
+                "ct_ff": design.ct,
+                "c_trim_ff": design.c_trim,
+                "ratio_pct": design.trim_ratio,
+                "inside": design.ct <= design.range_ff + 1e-12,
+                "stray_ff": TRIM_STRAY_FF,
+                "stray_reading_ff": design.cr * STRAY_READING_PCT / 100,
+                "stray_error_ff": trim_stray_error_ff(
+                    design.ct, TRIM_STRAY_FF, design.trim_ratio / 100, design.cr * STRAY_READING_PCT / 100
+                ),
+            },
             "quantisation": {"ff": QUANTISATION_LSB * span / CODES, "lsb": QUANTISATION_LSB},
             "bcs_margin": {"ff": span - span * BCS_MARGIN, "divisor": BCS_MARGIN},
         },
     }
+
+
+def trim_stray_error_ff(ct_ff: float, stray_ff: float, ratio: float, reading_ff: float) -> float:
+    """Reading minus truth of READING_FF after a trim whose driver also steps STRAY_FF onto X by VDD * RATIO.
+
+    The stray adds STRAY_FF * RATIO to the trim's charge, so LSB_fF reads low by that share of C_T.
+    """
+    for name, value in (("ct_ff", ct_ff), ("ratio", ratio)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"trim {name} {value!r} is not a positive number")
+    for name, value in (("stray_ff", stray_ff), ("reading_ff", reading_ff)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"trim {name} {value!r} is not a number")
+    charge = stray_ff * ratio
+    return -reading_ff * charge / (ct_ff + charge)
 
 
 # COMPARATOR
@@ -609,7 +637,10 @@ def report_text(sizing: dict) -> str:
         f"  quantisation           {shares['quantisation']['ff']:8.4f}  {shares['quantisation']['lsb']} LSB",
         f"  MIM corner margin      {shares['bcs_margin']['ff']:8.4f}  span divided by {shares['bcs_margin']['divisor']}",
         f"  span                   {budget['span_ff']:8.4f}",
-        f"  C_T                    {shares['trim']['ct_ff']:8.4f}  inside the dC range: {'yes' if shares['trim']['inside'] else 'no'}",
+        f"  C_T                    {shares['trim']['ct_ff']:8.4f}  C_trim {shares['trim']['c_trim_ff']:g} fF stepped by "
+        f"{shares['trim']['ratio_pct']:g} % of VDD, inside the dC range: {'yes' if shares['trim']['inside'] else 'no'}",
+        f"  trim lead stray        {shares['trim']['stray_error_ff']:8.4f}  {shares['trim']['stray_ff']:g} fF from the driver's lead to X, "
+        f"on a {shares['trim']['stray_reading_ff']:g} fF reading",
         "",
         f"LSB {sizing['lsb_ff']:.5f} fF, C_C {capacitance['cc_ff']:.3f} fF",
         f"DAC unit {dac['unit_ff']:.3f} fF ({dac['side_um']:.3f} um square), MSB step sigma {dac['msb_sigma_lsb']:.3f} LSB, "
