@@ -7,9 +7,10 @@ K {}
 V {}
 S {}
 E {}
-T {tb_measure of capfe26: capfe with the sequencer through d_cosim, 1 merged measurement at a 100 kHz bit clock} -600 -800 0 0 0.4 0.4 {}
-T {X carries the design's parasitic Cp of 100 fF. The sequencer starts on the first rising bit clock, and the codes are read after done.} -600 -760 0 0 0.3 0.3 {}
-T {The sequencer's lines in the NGSPICE block drive these nets; the pins tell xschem so.} -600 -720 0 0 0.3 0.3 {}
+T {tb_measure of capfe26: capfe with the sequencer through d_cosim at a 100 kHz bit clock, measurements trim, planted0, planted0p5, planted1, planted3, added500} -600 -800 0 0 0.4 0.4 {}
+T {X carries the design's parasitic Cp of 100 fF and C_trim of 100 fF, stepped by 1 % of VDD. The codes of each measurement are read after its done.} -600 -760 0 0 0.3 0.3 {}
+T {xtruth is the truth meter's capfe. Its X is held by an ideal charge amplifier in the NGSPICE block, which also holds the trim, planted and 500 fF elements.} -600 -720 0 0 0.3 0.3 {}
+T {The sequencer's lines in the NGSPICE block drive these nets; the pins tell xschem so.} -600 -680 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -600 0 0 {name=p1 lab=rst}
 C {ipin.sym} -800 -560 0 0 {name=p2 lab=phi_r}
 C {ipin.sym} -800 -520 0 0 {name=p3 lab=phi_s}
@@ -43,21 +44,79 @@ C {lab_pin.sym} -120.0 110.0 0 0 {name=lxdut_14 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -120.0 130.0 0 0 {name=lxdut_15 sig_type=std_logic lab=b0}
 C {lab_pin.sym} -120.0 150.0 0 0 {name=lxdut_16 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 120.0 -130.0 0 1 {name=lxdut_17 sig_type=std_logic lab=cmp}
+C {capfe.sym} 0 900 0 0 {name=xtruth}
+C {lab_pin.sym} -120.0 750.0 0 0 {name=lxtruth_0 sig_type=std_logic lab=vdd_truth}
+C {lab_pin.sym} -120.0 770.0 0 0 {name=lxtruth_1 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 120.0 750.0 0 1 {name=lxtruth_2 sig_type=std_logic lab=truth_x}
+C {lab_pin.sym} -120.0 790.0 0 0 {name=lxtruth_3 sig_type=std_logic lab=truth_rst}
+C {lab_pin.sym} -120.0 810.0 0 0 {name=lxtruth_4 sig_type=std_logic lab=phi_r}
+C {lab_pin.sym} -120.0 830.0 0 0 {name=lxtruth_5 sig_type=std_logic lab=phi_s}
+C {lab_pin.sym} -120.0 850.0 0 0 {name=lxtruth_6 sig_type=std_logic lab=truth_b9}
+C {lab_pin.sym} -120.0 870.0 0 0 {name=lxtruth_7 sig_type=std_logic lab=truth_b8}
+C {lab_pin.sym} -120.0 890.0 0 0 {name=lxtruth_8 sig_type=std_logic lab=truth_b7}
+C {lab_pin.sym} -120.0 910.0 0 0 {name=lxtruth_9 sig_type=std_logic lab=truth_b6}
+C {lab_pin.sym} -120.0 930.0 0 0 {name=lxtruth_10 sig_type=std_logic lab=truth_b5}
+C {lab_pin.sym} -120.0 950.0 0 0 {name=lxtruth_11 sig_type=std_logic lab=truth_b4}
+C {lab_pin.sym} -120.0 970.0 0 0 {name=lxtruth_12 sig_type=std_logic lab=truth_b3}
+C {lab_pin.sym} -120.0 990.0 0 0 {name=lxtruth_13 sig_type=std_logic lab=truth_b2}
+C {lab_pin.sym} -120.0 1010.0 0 0 {name=lxtruth_14 sig_type=std_logic lab=truth_b1}
+C {lab_pin.sym} -120.0 1030.0 0 0 {name=lxtruth_15 sig_type=std_logic lab=truth_b0}
+C {lab_pin.sym} -120.0 1050.0 0 0 {name=lxtruth_16 sig_type=std_logic lab=truth_low}
+C {lab_pin.sym} 120.0 770.0 0 1 {name=lxtruth_17 sig_type=std_logic lab=truth_cmp}
 C {vsource.sym} -600 400 0 0 {name=VDD value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -600 370 0 1 {name=lVDDp sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -600 430 0 1 {name=lVDDm sig_type=std_logic lab=GND}
-C {vsource.sym} -460 400 0 0 {name=VBIT value="pulse(0 \{vdd\} 5e-06 5e-09 5e-09 5e-06 1e-05)" savecurrent=false}
-C {lab_pin.sym} -460 370 0 1 {name=lVBITp sig_type=std_logic lab=bit_clk}
-C {lab_pin.sym} -460 430 0 1 {name=lVBITm sig_type=std_logic lab=GND}
-C {vsource.sym} -320 400 0 0 {name=VGO value="pwl(0 0 2e-08 0 2.5e-08 \{vdd\} 7.5e-06 \{vdd\} 7.505e-06 0)" savecurrent=false}
-C {lab_pin.sym} -320 370 0 1 {name=lVGOp sig_type=std_logic lab=go}
-C {lab_pin.sym} -320 430 0 1 {name=lVGOm sig_type=std_logic lab=GND}
-C {vsource.sym} -180 400 0 0 {name=VMODE1 value="0" savecurrent=false}
-C {lab_pin.sym} -180 370 0 1 {name=lVMODE1p sig_type=std_logic lab=mode1}
-C {lab_pin.sym} -180 430 0 1 {name=lVMODE1m sig_type=std_logic lab=GND}
-C {vsource.sym} -40 400 0 0 {name=VMODE0 value="0" savecurrent=false}
-C {lab_pin.sym} -40 370 0 1 {name=lVMODE0p sig_type=std_logic lab=mode0}
-C {lab_pin.sym} -40 430 0 1 {name=lVMODE0m sig_type=std_logic lab=GND}
+C {vsource.sym} -460 400 0 0 {name=Vtruth_vdd value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -460 370 0 1 {name=lVtruth_vddp sig_type=std_logic lab=vdd_truth}
+C {lab_pin.sym} -460 430 0 1 {name=lVtruth_vddm sig_type=std_logic lab=GND}
+C {vsource.sym} -320 400 0 0 {name=VBIT value="pulse(0 \{vdd\} 5e-06 5e-09 5e-09 5e-06 1e-05)" savecurrent=false}
+C {lab_pin.sym} -320 370 0 1 {name=lVBITp sig_type=std_logic lab=bit_clk}
+C {lab_pin.sym} -320 430 0 1 {name=lVBITm sig_type=std_logic lab=GND}
+C {vsource.sym} -180 400 0 0 {name=VGO value="pwl(0 0 2e-08 0 2.5e-08 \{vdd\} 0.0012075 \{vdd\} 0.001207505 0)" savecurrent=false}
+C {lab_pin.sym} -180 370 0 1 {name=lVGOp sig_type=std_logic lab=go}
+C {lab_pin.sym} -180 430 0 1 {name=lVGOm sig_type=std_logic lab=GND}
+C {vsource.sym} -40 400 0 0 {name=VMODE1 value="pwl(0 \{vdd\} 7.5e-06 \{vdd\} 7.505e-06 0)" savecurrent=false}
+C {lab_pin.sym} -40 370 0 1 {name=lVMODE1p sig_type=std_logic lab=mode1}
+C {lab_pin.sym} -40 430 0 1 {name=lVMODE1m sig_type=std_logic lab=GND}
+C {vsource.sym} 100 400 0 0 {name=VMODE0 value="0" savecurrent=false}
+C {lab_pin.sym} 100 370 0 1 {name=lVMODE0p sig_type=std_logic lab=mode0}
+C {lab_pin.sym} 100 430 0 1 {name=lVMODE0m sig_type=std_logic lab=GND}
+C {vsource.sym} 240 400 0 0 {name=Vtruth_low value="0" savecurrent=false}
+C {lab_pin.sym} 240 370 0 1 {name=lVtruth_lowp sig_type=std_logic lab=truth_low}
+C {lab_pin.sym} 240 430 0 1 {name=lVtruth_lowm sig_type=std_logic lab=GND}
+C {vsource.sym} 380 400 0 0 {name=Vtruth_rst value="pwl(0 \{vdd\} 1e-08 \{vdd\} 1.5e-08 0)" savecurrent=false}
+C {lab_pin.sym} 380 370 0 1 {name=lVtruth_rstp sig_type=std_logic lab=truth_rst}
+C {lab_pin.sym} 380 430 0 1 {name=lVtruth_rstm sig_type=std_logic lab=GND}
+C {vsource.sym} 520 400 0 0 {name=Vtruth_b9 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 520 370 0 1 {name=lVtruth_b9p sig_type=std_logic lab=truth_b9}
+C {lab_pin.sym} 520 430 0 1 {name=lVtruth_b9m sig_type=std_logic lab=GND}
+C {vsource.sym} 660 400 0 0 {name=Vtruth_b8 value="0" savecurrent=false}
+C {lab_pin.sym} 660 370 0 1 {name=lVtruth_b8p sig_type=std_logic lab=truth_b8}
+C {lab_pin.sym} 660 430 0 1 {name=lVtruth_b8m sig_type=std_logic lab=GND}
+C {vsource.sym} 800 400 0 0 {name=Vtruth_b7 value="0" savecurrent=false}
+C {lab_pin.sym} 800 370 0 1 {name=lVtruth_b7p sig_type=std_logic lab=truth_b7}
+C {lab_pin.sym} 800 430 0 1 {name=lVtruth_b7m sig_type=std_logic lab=GND}
+C {vsource.sym} 940 400 0 0 {name=Vtruth_b6 value="0" savecurrent=false}
+C {lab_pin.sym} 940 370 0 1 {name=lVtruth_b6p sig_type=std_logic lab=truth_b6}
+C {lab_pin.sym} 940 430 0 1 {name=lVtruth_b6m sig_type=std_logic lab=GND}
+C {vsource.sym} 1080 400 0 0 {name=Vtruth_b5 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 1080 370 0 1 {name=lVtruth_b5p sig_type=std_logic lab=truth_b5}
+C {lab_pin.sym} 1080 430 0 1 {name=lVtruth_b5m sig_type=std_logic lab=GND}
+C {vsource.sym} 1220 400 0 0 {name=Vtruth_b4 value="0" savecurrent=false}
+C {lab_pin.sym} 1220 370 0 1 {name=lVtruth_b4p sig_type=std_logic lab=truth_b4}
+C {lab_pin.sym} 1220 430 0 1 {name=lVtruth_b4m sig_type=std_logic lab=GND}
+C {vsource.sym} 1360 400 0 0 {name=Vtruth_b3 value="0" savecurrent=false}
+C {lab_pin.sym} 1360 370 0 1 {name=lVtruth_b3p sig_type=std_logic lab=truth_b3}
+C {lab_pin.sym} 1360 430 0 1 {name=lVtruth_b3m sig_type=std_logic lab=GND}
+C {vsource.sym} 1500 400 0 0 {name=Vtruth_b2 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 1500 370 0 1 {name=lVtruth_b2p sig_type=std_logic lab=truth_b2}
+C {lab_pin.sym} 1500 430 0 1 {name=lVtruth_b2m sig_type=std_logic lab=GND}
+C {vsource.sym} 1640 400 0 0 {name=Vtruth_b1 value="0" savecurrent=false}
+C {lab_pin.sym} 1640 370 0 1 {name=lVtruth_b1p sig_type=std_logic lab=truth_b1}
+C {lab_pin.sym} 1640 430 0 1 {name=lVtruth_b1m sig_type=std_logic lab=GND}
+C {vsource.sym} 1780 400 0 0 {name=Vtruth_b0 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 1780 370 0 1 {name=lVtruth_b0p sig_type=std_logic lab=truth_b0}
+C {lab_pin.sym} 1780 430 0 1 {name=lVtruth_b0m sig_type=std_logic lab=GND}
 C {capa.sym} 400 0 0 0 {name=CP value="100f" m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=lCPp sig_type=std_logic lab=x}
 C {lab_pin.sym} 400 30 0 1 {name=lCPm sig_type=std_logic lab=GND}
@@ -92,53 +151,290 @@ eseq_b3 b3 0 vol='\{vdd\}*(1-v(seq_hold))*v(seq_b3)'
 eseq_b2 b2 0 vol='\{vdd\}*(1-(1-v(seq_hold))*(1-v(seq_b2)))'
 eseq_b1 b1 0 vol='\{vdd\}*(1-v(seq_hold))*v(seq_b1)'
 eseq_b0 b0 0 vol='\{vdd\}*(1-(1-v(seq_hold))*(1-v(seq_b0)))'
+* gain trim
+etrim trim_lead 0 vol='\{vdd\}*0.01*v(trim)'
+ctrim x trim_lead 100f
+ctrim_stray x trim_lead 1f
+ctruth_trim truth_x trim_lead 100f
+ctruth_trim_stray truth_x trim_lead 1f
+* planted 0.5 % of Cr
+vplant_planted0p5_gate plant_planted0p5_gate 0 pwl(0 0 0.000545 0 0.000545005 1 0.00072 1 0.000720005 0)
+eplant_planted0p5 plant_planted0p5 0 vol='\{vdd\}*(1-v(plant_planted0p5_gate))+v(plant_planted0p5_gate)*v(phi_s)'
+cplant_planted0p5 x plant_planted0p5 0.13f
+ctruth_plant_planted0p5 truth_x plant_planted0p5 0.13f
+* planted 1 % of Cr
+vplant_planted1_gate plant_planted1_gate 0 pwl(0 0 0.000785 0 0.000785005 1 0.00096 1 0.000960005 0)
+eplant_planted1 plant_planted1 0 vol='\{vdd\}*(1-v(plant_planted1_gate))+v(plant_planted1_gate)*v(phi_s)'
+cplant_planted1 x plant_planted1 0.26f
+ctruth_plant_planted1 truth_x plant_planted1 0.26f
+* planted 3 % of Cr
+vplant_planted3_gate plant_planted3_gate 0 pwl(0 0 0.001025 0 0.001025005 1 0.0012 1 0.001200005 0)
+eplant_planted3 plant_planted3 0 vol='\{vdd\}*(1-v(plant_planted3_gate))+v(plant_planted3_gate)*v(phi_s)'
+cplant_planted3 x plant_planted3 0.78f
+ctruth_plant_planted3 truth_x plant_planted3 0.78f
+* 500 fF joined in the reset before the measurement
+vadded_join added_join 0 pwl(0 0 0.0012 0 0.001200005 1)
+sadded x added added_join 0 bench_switch
+cadded added 0 500f
+.model bench_switch sw vt=0.5 vh=0 ron=1000 roff=1e+13
+* truth meter
+etruth_sample truth_sample 0 x 0 1
+struth_sample truth_sample truth_ref rst 0 truth_switch
+ctruth_ref truth_ref 0 1000f
+etruth_amplifier truth_out 0 truth_ref truth_x 1e+06
+ctruth_feedback truth_out truth_x 10f
+etruth_across truth_across 0 truth_out truth_x 1
+struth_reset truth_out truth_x rst 0 truth_switch
+.model truth_switch sw vt=\{0.5*vdd\} vh=0 ron=1000 roff=1e+13
 .options reltol=1e-4
 .control
 set num_threads=1
-tran 1e-09 0.00024 0 1e-07
-meas tran seq_read_code_cal0 FIND v(seq_code_cal0) AT=0.0002375
-meas tran seq_read_code_cal1 FIND v(seq_code_cal1) AT=0.0002375
-meas tran seq_read_code_cal2 FIND v(seq_code_cal2) AT=0.0002375
-meas tran seq_read_code_cal3 FIND v(seq_code_cal3) AT=0.0002375
-meas tran seq_read_code_cal4 FIND v(seq_code_cal4) AT=0.0002375
-meas tran seq_read_code_cal5 FIND v(seq_code_cal5) AT=0.0002375
-meas tran seq_read_code_cal6 FIND v(seq_code_cal6) AT=0.0002375
-meas tran seq_read_code_cal7 FIND v(seq_code_cal7) AT=0.0002375
-meas tran seq_read_code_cal8 FIND v(seq_code_cal8) AT=0.0002375
-meas tran seq_read_code_cal9 FIND v(seq_code_cal9) AT=0.0002375
-let code_cal = 1*seq_read_code_cal0 + 2*seq_read_code_cal1 + 4*seq_read_code_cal2 + 8*seq_read_code_cal3 + 16*seq_read_code_cal4 + 32*seq_read_code_cal5 + 64*seq_read_code_cal6 + 128*seq_read_code_cal7 + 256*seq_read_code_cal8 + 512*seq_read_code_cal9
-echo \\"code_cal = $&code_cal\\"
-meas tran seq_read_code_meas0 FIND v(seq_code_meas0) AT=0.0002375
-meas tran seq_read_code_meas1 FIND v(seq_code_meas1) AT=0.0002375
-meas tran seq_read_code_meas2 FIND v(seq_code_meas2) AT=0.0002375
-meas tran seq_read_code_meas3 FIND v(seq_code_meas3) AT=0.0002375
-meas tran seq_read_code_meas4 FIND v(seq_code_meas4) AT=0.0002375
-meas tran seq_read_code_meas5 FIND v(seq_code_meas5) AT=0.0002375
-meas tran seq_read_code_meas6 FIND v(seq_code_meas6) AT=0.0002375
-meas tran seq_read_code_meas7 FIND v(seq_code_meas7) AT=0.0002375
-meas tran seq_read_code_meas8 FIND v(seq_code_meas8) AT=0.0002375
-meas tran seq_read_code_meas9 FIND v(seq_code_meas9) AT=0.0002375
-let code_meas = 1*seq_read_code_meas0 + 2*seq_read_code_meas1 + 4*seq_read_code_meas2 + 8*seq_read_code_meas3 + 16*seq_read_code_meas4 + 32*seq_read_code_meas5 + 64*seq_read_code_meas6 + 128*seq_read_code_meas7 + 256*seq_read_code_meas8 + 512*seq_read_code_meas9
-echo \\"code_meas = $&code_meas\\"
-meas tran seq_read_flag_window FIND v(seq_flag_window) AT=0.0002375
-let flag_window = 1*seq_read_flag_window
-echo \\"flag_window = $&flag_window\\"
-meas tran seq_read_flag_end FIND v(seq_flag_end) AT=0.0002375
-let flag_end = 1*seq_read_flag_end
-echo \\"flag_end = $&flag_end\\"
-meas tran seq_read_done FIND v(seq_done) AT=0.0002375
-let done = 1*seq_read_done
-echo \\"done = $&done\\"
-meas tran started WHEN v(seq_busy)=0.5 RISE=1
-meas tran ended WHEN v(seq_done)=0.5 RISE=1
+tran 1e-09 0.00144 0 1e-07
+meas tran vdd_v FIND v(vdd) AT=5e-06
+meas tran x_reset_v FIND v(x) AT=0.00025
+meas tran truth_x_op FIND v(truth_x) AT=0
+meas tran truth_d_op FIND v(xtruth.d) AT=0
+echo \\"truth_x_op_v = $&truth_x_op\\"
+echo \\"truth_d_op_v = $&truth_d_op\\"
+meas tran seq_read_code_cal0_trim FIND v(seq_code_cal0) AT=0.0002375
+meas tran seq_read_code_cal1_trim FIND v(seq_code_cal1) AT=0.0002375
+meas tran seq_read_code_cal2_trim FIND v(seq_code_cal2) AT=0.0002375
+meas tran seq_read_code_cal3_trim FIND v(seq_code_cal3) AT=0.0002375
+meas tran seq_read_code_cal4_trim FIND v(seq_code_cal4) AT=0.0002375
+meas tran seq_read_code_cal5_trim FIND v(seq_code_cal5) AT=0.0002375
+meas tran seq_read_code_cal6_trim FIND v(seq_code_cal6) AT=0.0002375
+meas tran seq_read_code_cal7_trim FIND v(seq_code_cal7) AT=0.0002375
+meas tran seq_read_code_cal8_trim FIND v(seq_code_cal8) AT=0.0002375
+meas tran seq_read_code_cal9_trim FIND v(seq_code_cal9) AT=0.0002375
+let code_cal_trim = 1*seq_read_code_cal0_trim + 2*seq_read_code_cal1_trim + 4*seq_read_code_cal2_trim + 8*seq_read_code_cal3_trim + 16*seq_read_code_cal4_trim + 32*seq_read_code_cal5_trim + 64*seq_read_code_cal6_trim + 128*seq_read_code_cal7_trim + 256*seq_read_code_cal8_trim + 512*seq_read_code_cal9_trim
+echo \\"code_cal_trim = $&code_cal_trim\\"
+meas tran seq_read_code_meas0_trim FIND v(seq_code_meas0) AT=0.0002375
+meas tran seq_read_code_meas1_trim FIND v(seq_code_meas1) AT=0.0002375
+meas tran seq_read_code_meas2_trim FIND v(seq_code_meas2) AT=0.0002375
+meas tran seq_read_code_meas3_trim FIND v(seq_code_meas3) AT=0.0002375
+meas tran seq_read_code_meas4_trim FIND v(seq_code_meas4) AT=0.0002375
+meas tran seq_read_code_meas5_trim FIND v(seq_code_meas5) AT=0.0002375
+meas tran seq_read_code_meas6_trim FIND v(seq_code_meas6) AT=0.0002375
+meas tran seq_read_code_meas7_trim FIND v(seq_code_meas7) AT=0.0002375
+meas tran seq_read_code_meas8_trim FIND v(seq_code_meas8) AT=0.0002375
+meas tran seq_read_code_meas9_trim FIND v(seq_code_meas9) AT=0.0002375
+let code_meas_trim = 1*seq_read_code_meas0_trim + 2*seq_read_code_meas1_trim + 4*seq_read_code_meas2_trim + 8*seq_read_code_meas3_trim + 16*seq_read_code_meas4_trim + 32*seq_read_code_meas5_trim + 64*seq_read_code_meas6_trim + 128*seq_read_code_meas7_trim + 256*seq_read_code_meas8_trim + 512*seq_read_code_meas9_trim
+echo \\"code_meas_trim = $&code_meas_trim\\"
+meas tran seq_read_flag_window_trim FIND v(seq_flag_window) AT=0.0002375
+let flag_window_trim = 1*seq_read_flag_window_trim
+echo \\"flag_window_trim = $&flag_window_trim\\"
+meas tran seq_read_flag_end_trim FIND v(seq_flag_end) AT=0.0002375
+let flag_end_trim = 1*seq_read_flag_end_trim
+echo \\"flag_end_trim = $&flag_end_trim\\"
+meas tran seq_read_done_trim FIND v(seq_done) AT=0.0002375
+let done_trim = 1*seq_read_done_trim
+echo \\"done_trim = $&done_trim\\"
+meas tran truth_before_trim FIND v(truth_across) AT=0.000124
+meas tran truth_after_trim FIND v(truth_across) AT=0.000126
+let truth_dv_trim = truth_after_trim - truth_before_trim
+echo \\"truth_dv_trim = $&truth_dv_trim\\"
+meas tran seq_read_code_cal0_planted0 FIND v(seq_code_cal0) AT=0.0004775
+meas tran seq_read_code_cal1_planted0 FIND v(seq_code_cal1) AT=0.0004775
+meas tran seq_read_code_cal2_planted0 FIND v(seq_code_cal2) AT=0.0004775
+meas tran seq_read_code_cal3_planted0 FIND v(seq_code_cal3) AT=0.0004775
+meas tran seq_read_code_cal4_planted0 FIND v(seq_code_cal4) AT=0.0004775
+meas tran seq_read_code_cal5_planted0 FIND v(seq_code_cal5) AT=0.0004775
+meas tran seq_read_code_cal6_planted0 FIND v(seq_code_cal6) AT=0.0004775
+meas tran seq_read_code_cal7_planted0 FIND v(seq_code_cal7) AT=0.0004775
+meas tran seq_read_code_cal8_planted0 FIND v(seq_code_cal8) AT=0.0004775
+meas tran seq_read_code_cal9_planted0 FIND v(seq_code_cal9) AT=0.0004775
+let code_cal_planted0 = 1*seq_read_code_cal0_planted0 + 2*seq_read_code_cal1_planted0 + 4*seq_read_code_cal2_planted0 + 8*seq_read_code_cal3_planted0 + 16*seq_read_code_cal4_planted0 + 32*seq_read_code_cal5_planted0 + 64*seq_read_code_cal6_planted0 + 128*seq_read_code_cal7_planted0 + 256*seq_read_code_cal8_planted0 + 512*seq_read_code_cal9_planted0
+echo \\"code_cal_planted0 = $&code_cal_planted0\\"
+meas tran seq_read_code_meas0_planted0 FIND v(seq_code_meas0) AT=0.0004775
+meas tran seq_read_code_meas1_planted0 FIND v(seq_code_meas1) AT=0.0004775
+meas tran seq_read_code_meas2_planted0 FIND v(seq_code_meas2) AT=0.0004775
+meas tran seq_read_code_meas3_planted0 FIND v(seq_code_meas3) AT=0.0004775
+meas tran seq_read_code_meas4_planted0 FIND v(seq_code_meas4) AT=0.0004775
+meas tran seq_read_code_meas5_planted0 FIND v(seq_code_meas5) AT=0.0004775
+meas tran seq_read_code_meas6_planted0 FIND v(seq_code_meas6) AT=0.0004775
+meas tran seq_read_code_meas7_planted0 FIND v(seq_code_meas7) AT=0.0004775
+meas tran seq_read_code_meas8_planted0 FIND v(seq_code_meas8) AT=0.0004775
+meas tran seq_read_code_meas9_planted0 FIND v(seq_code_meas9) AT=0.0004775
+let code_meas_planted0 = 1*seq_read_code_meas0_planted0 + 2*seq_read_code_meas1_planted0 + 4*seq_read_code_meas2_planted0 + 8*seq_read_code_meas3_planted0 + 16*seq_read_code_meas4_planted0 + 32*seq_read_code_meas5_planted0 + 64*seq_read_code_meas6_planted0 + 128*seq_read_code_meas7_planted0 + 256*seq_read_code_meas8_planted0 + 512*seq_read_code_meas9_planted0
+echo \\"code_meas_planted0 = $&code_meas_planted0\\"
+meas tran seq_read_flag_window_planted0 FIND v(seq_flag_window) AT=0.0004775
+let flag_window_planted0 = 1*seq_read_flag_window_planted0
+echo \\"flag_window_planted0 = $&flag_window_planted0\\"
+meas tran seq_read_flag_end_planted0 FIND v(seq_flag_end) AT=0.0004775
+let flag_end_planted0 = 1*seq_read_flag_end_planted0
+echo \\"flag_end_planted0 = $&flag_end_planted0\\"
+meas tran seq_read_done_planted0 FIND v(seq_done) AT=0.0004775
+let done_planted0 = 1*seq_read_done_planted0
+echo \\"done_planted0 = $&done_planted0\\"
+meas tran truth_before_planted0 FIND v(truth_across) AT=0.000364
+meas tran truth_after_planted0 FIND v(truth_across) AT=0.000366
+let truth_dv_planted0 = truth_after_planted0 - truth_before_planted0
+echo \\"truth_dv_planted0 = $&truth_dv_planted0\\"
+meas tran seq_read_code_cal0_planted0p5 FIND v(seq_code_cal0) AT=0.0007175
+meas tran seq_read_code_cal1_planted0p5 FIND v(seq_code_cal1) AT=0.0007175
+meas tran seq_read_code_cal2_planted0p5 FIND v(seq_code_cal2) AT=0.0007175
+meas tran seq_read_code_cal3_planted0p5 FIND v(seq_code_cal3) AT=0.0007175
+meas tran seq_read_code_cal4_planted0p5 FIND v(seq_code_cal4) AT=0.0007175
+meas tran seq_read_code_cal5_planted0p5 FIND v(seq_code_cal5) AT=0.0007175
+meas tran seq_read_code_cal6_planted0p5 FIND v(seq_code_cal6) AT=0.0007175
+meas tran seq_read_code_cal7_planted0p5 FIND v(seq_code_cal7) AT=0.0007175
+meas tran seq_read_code_cal8_planted0p5 FIND v(seq_code_cal8) AT=0.0007175
+meas tran seq_read_code_cal9_planted0p5 FIND v(seq_code_cal9) AT=0.0007175
+let code_cal_planted0p5 = 1*seq_read_code_cal0_planted0p5 + 2*seq_read_code_cal1_planted0p5 + 4*seq_read_code_cal2_planted0p5 + 8*seq_read_code_cal3_planted0p5 + 16*seq_read_code_cal4_planted0p5 + 32*seq_read_code_cal5_planted0p5 + 64*seq_read_code_cal6_planted0p5 + 128*seq_read_code_cal7_planted0p5 + 256*seq_read_code_cal8_planted0p5 + 512*seq_read_code_cal9_planted0p5
+echo \\"code_cal_planted0p5 = $&code_cal_planted0p5\\"
+meas tran seq_read_code_meas0_planted0p5 FIND v(seq_code_meas0) AT=0.0007175
+meas tran seq_read_code_meas1_planted0p5 FIND v(seq_code_meas1) AT=0.0007175
+meas tran seq_read_code_meas2_planted0p5 FIND v(seq_code_meas2) AT=0.0007175
+meas tran seq_read_code_meas3_planted0p5 FIND v(seq_code_meas3) AT=0.0007175
+meas tran seq_read_code_meas4_planted0p5 FIND v(seq_code_meas4) AT=0.0007175
+meas tran seq_read_code_meas5_planted0p5 FIND v(seq_code_meas5) AT=0.0007175
+meas tran seq_read_code_meas6_planted0p5 FIND v(seq_code_meas6) AT=0.0007175
+meas tran seq_read_code_meas7_planted0p5 FIND v(seq_code_meas7) AT=0.0007175
+meas tran seq_read_code_meas8_planted0p5 FIND v(seq_code_meas8) AT=0.0007175
+meas tran seq_read_code_meas9_planted0p5 FIND v(seq_code_meas9) AT=0.0007175
+let code_meas_planted0p5 = 1*seq_read_code_meas0_planted0p5 + 2*seq_read_code_meas1_planted0p5 + 4*seq_read_code_meas2_planted0p5 + 8*seq_read_code_meas3_planted0p5 + 16*seq_read_code_meas4_planted0p5 + 32*seq_read_code_meas5_planted0p5 + 64*seq_read_code_meas6_planted0p5 + 128*seq_read_code_meas7_planted0p5 + 256*seq_read_code_meas8_planted0p5 + 512*seq_read_code_meas9_planted0p5
+echo \\"code_meas_planted0p5 = $&code_meas_planted0p5\\"
+meas tran seq_read_flag_window_planted0p5 FIND v(seq_flag_window) AT=0.0007175
+let flag_window_planted0p5 = 1*seq_read_flag_window_planted0p5
+echo \\"flag_window_planted0p5 = $&flag_window_planted0p5\\"
+meas tran seq_read_flag_end_planted0p5 FIND v(seq_flag_end) AT=0.0007175
+let flag_end_planted0p5 = 1*seq_read_flag_end_planted0p5
+echo \\"flag_end_planted0p5 = $&flag_end_planted0p5\\"
+meas tran seq_read_done_planted0p5 FIND v(seq_done) AT=0.0007175
+let done_planted0p5 = 1*seq_read_done_planted0p5
+echo \\"done_planted0p5 = $&done_planted0p5\\"
+meas tran truth_before_planted0p5 FIND v(truth_across) AT=0.000604
+meas tran truth_after_planted0p5 FIND v(truth_across) AT=0.000606
+let truth_dv_planted0p5 = truth_after_planted0p5 - truth_before_planted0p5
+echo \\"truth_dv_planted0p5 = $&truth_dv_planted0p5\\"
+meas tran seq_read_code_cal0_planted1 FIND v(seq_code_cal0) AT=0.0009575
+meas tran seq_read_code_cal1_planted1 FIND v(seq_code_cal1) AT=0.0009575
+meas tran seq_read_code_cal2_planted1 FIND v(seq_code_cal2) AT=0.0009575
+meas tran seq_read_code_cal3_planted1 FIND v(seq_code_cal3) AT=0.0009575
+meas tran seq_read_code_cal4_planted1 FIND v(seq_code_cal4) AT=0.0009575
+meas tran seq_read_code_cal5_planted1 FIND v(seq_code_cal5) AT=0.0009575
+meas tran seq_read_code_cal6_planted1 FIND v(seq_code_cal6) AT=0.0009575
+meas tran seq_read_code_cal7_planted1 FIND v(seq_code_cal7) AT=0.0009575
+meas tran seq_read_code_cal8_planted1 FIND v(seq_code_cal8) AT=0.0009575
+meas tran seq_read_code_cal9_planted1 FIND v(seq_code_cal9) AT=0.0009575
+let code_cal_planted1 = 1*seq_read_code_cal0_planted1 + 2*seq_read_code_cal1_planted1 + 4*seq_read_code_cal2_planted1 + 8*seq_read_code_cal3_planted1 + 16*seq_read_code_cal4_planted1 + 32*seq_read_code_cal5_planted1 + 64*seq_read_code_cal6_planted1 + 128*seq_read_code_cal7_planted1 + 256*seq_read_code_cal8_planted1 + 512*seq_read_code_cal9_planted1
+echo \\"code_cal_planted1 = $&code_cal_planted1\\"
+meas tran seq_read_code_meas0_planted1 FIND v(seq_code_meas0) AT=0.0009575
+meas tran seq_read_code_meas1_planted1 FIND v(seq_code_meas1) AT=0.0009575
+meas tran seq_read_code_meas2_planted1 FIND v(seq_code_meas2) AT=0.0009575
+meas tran seq_read_code_meas3_planted1 FIND v(seq_code_meas3) AT=0.0009575
+meas tran seq_read_code_meas4_planted1 FIND v(seq_code_meas4) AT=0.0009575
+meas tran seq_read_code_meas5_planted1 FIND v(seq_code_meas5) AT=0.0009575
+meas tran seq_read_code_meas6_planted1 FIND v(seq_code_meas6) AT=0.0009575
+meas tran seq_read_code_meas7_planted1 FIND v(seq_code_meas7) AT=0.0009575
+meas tran seq_read_code_meas8_planted1 FIND v(seq_code_meas8) AT=0.0009575
+meas tran seq_read_code_meas9_planted1 FIND v(seq_code_meas9) AT=0.0009575
+let code_meas_planted1 = 1*seq_read_code_meas0_planted1 + 2*seq_read_code_meas1_planted1 + 4*seq_read_code_meas2_planted1 + 8*seq_read_code_meas3_planted1 + 16*seq_read_code_meas4_planted1 + 32*seq_read_code_meas5_planted1 + 64*seq_read_code_meas6_planted1 + 128*seq_read_code_meas7_planted1 + 256*seq_read_code_meas8_planted1 + 512*seq_read_code_meas9_planted1
+echo \\"code_meas_planted1 = $&code_meas_planted1\\"
+meas tran seq_read_flag_window_planted1 FIND v(seq_flag_window) AT=0.0009575
+let flag_window_planted1 = 1*seq_read_flag_window_planted1
+echo \\"flag_window_planted1 = $&flag_window_planted1\\"
+meas tran seq_read_flag_end_planted1 FIND v(seq_flag_end) AT=0.0009575
+let flag_end_planted1 = 1*seq_read_flag_end_planted1
+echo \\"flag_end_planted1 = $&flag_end_planted1\\"
+meas tran seq_read_done_planted1 FIND v(seq_done) AT=0.0009575
+let done_planted1 = 1*seq_read_done_planted1
+echo \\"done_planted1 = $&done_planted1\\"
+meas tran truth_before_planted1 FIND v(truth_across) AT=0.000844
+meas tran truth_after_planted1 FIND v(truth_across) AT=0.000846
+let truth_dv_planted1 = truth_after_planted1 - truth_before_planted1
+echo \\"truth_dv_planted1 = $&truth_dv_planted1\\"
+meas tran seq_read_code_cal0_planted3 FIND v(seq_code_cal0) AT=0.0011975
+meas tran seq_read_code_cal1_planted3 FIND v(seq_code_cal1) AT=0.0011975
+meas tran seq_read_code_cal2_planted3 FIND v(seq_code_cal2) AT=0.0011975
+meas tran seq_read_code_cal3_planted3 FIND v(seq_code_cal3) AT=0.0011975
+meas tran seq_read_code_cal4_planted3 FIND v(seq_code_cal4) AT=0.0011975
+meas tran seq_read_code_cal5_planted3 FIND v(seq_code_cal5) AT=0.0011975
+meas tran seq_read_code_cal6_planted3 FIND v(seq_code_cal6) AT=0.0011975
+meas tran seq_read_code_cal7_planted3 FIND v(seq_code_cal7) AT=0.0011975
+meas tran seq_read_code_cal8_planted3 FIND v(seq_code_cal8) AT=0.0011975
+meas tran seq_read_code_cal9_planted3 FIND v(seq_code_cal9) AT=0.0011975
+let code_cal_planted3 = 1*seq_read_code_cal0_planted3 + 2*seq_read_code_cal1_planted3 + 4*seq_read_code_cal2_planted3 + 8*seq_read_code_cal3_planted3 + 16*seq_read_code_cal4_planted3 + 32*seq_read_code_cal5_planted3 + 64*seq_read_code_cal6_planted3 + 128*seq_read_code_cal7_planted3 + 256*seq_read_code_cal8_planted3 + 512*seq_read_code_cal9_planted3
+echo \\"code_cal_planted3 = $&code_cal_planted3\\"
+meas tran seq_read_code_meas0_planted3 FIND v(seq_code_meas0) AT=0.0011975
+meas tran seq_read_code_meas1_planted3 FIND v(seq_code_meas1) AT=0.0011975
+meas tran seq_read_code_meas2_planted3 FIND v(seq_code_meas2) AT=0.0011975
+meas tran seq_read_code_meas3_planted3 FIND v(seq_code_meas3) AT=0.0011975
+meas tran seq_read_code_meas4_planted3 FIND v(seq_code_meas4) AT=0.0011975
+meas tran seq_read_code_meas5_planted3 FIND v(seq_code_meas5) AT=0.0011975
+meas tran seq_read_code_meas6_planted3 FIND v(seq_code_meas6) AT=0.0011975
+meas tran seq_read_code_meas7_planted3 FIND v(seq_code_meas7) AT=0.0011975
+meas tran seq_read_code_meas8_planted3 FIND v(seq_code_meas8) AT=0.0011975
+meas tran seq_read_code_meas9_planted3 FIND v(seq_code_meas9) AT=0.0011975
+let code_meas_planted3 = 1*seq_read_code_meas0_planted3 + 2*seq_read_code_meas1_planted3 + 4*seq_read_code_meas2_planted3 + 8*seq_read_code_meas3_planted3 + 16*seq_read_code_meas4_planted3 + 32*seq_read_code_meas5_planted3 + 64*seq_read_code_meas6_planted3 + 128*seq_read_code_meas7_planted3 + 256*seq_read_code_meas8_planted3 + 512*seq_read_code_meas9_planted3
+echo \\"code_meas_planted3 = $&code_meas_planted3\\"
+meas tran seq_read_flag_window_planted3 FIND v(seq_flag_window) AT=0.0011975
+let flag_window_planted3 = 1*seq_read_flag_window_planted3
+echo \\"flag_window_planted3 = $&flag_window_planted3\\"
+meas tran seq_read_flag_end_planted3 FIND v(seq_flag_end) AT=0.0011975
+let flag_end_planted3 = 1*seq_read_flag_end_planted3
+echo \\"flag_end_planted3 = $&flag_end_planted3\\"
+meas tran seq_read_done_planted3 FIND v(seq_done) AT=0.0011975
+let done_planted3 = 1*seq_read_done_planted3
+echo \\"done_planted3 = $&done_planted3\\"
+meas tran truth_before_planted3 FIND v(truth_across) AT=0.001084
+meas tran truth_after_planted3 FIND v(truth_across) AT=0.001086
+let truth_dv_planted3 = truth_after_planted3 - truth_before_planted3
+echo \\"truth_dv_planted3 = $&truth_dv_planted3\\"
+meas tran seq_read_code_cal0_added500 FIND v(seq_code_cal0) AT=0.0014375
+meas tran seq_read_code_cal1_added500 FIND v(seq_code_cal1) AT=0.0014375
+meas tran seq_read_code_cal2_added500 FIND v(seq_code_cal2) AT=0.0014375
+meas tran seq_read_code_cal3_added500 FIND v(seq_code_cal3) AT=0.0014375
+meas tran seq_read_code_cal4_added500 FIND v(seq_code_cal4) AT=0.0014375
+meas tran seq_read_code_cal5_added500 FIND v(seq_code_cal5) AT=0.0014375
+meas tran seq_read_code_cal6_added500 FIND v(seq_code_cal6) AT=0.0014375
+meas tran seq_read_code_cal7_added500 FIND v(seq_code_cal7) AT=0.0014375
+meas tran seq_read_code_cal8_added500 FIND v(seq_code_cal8) AT=0.0014375
+meas tran seq_read_code_cal9_added500 FIND v(seq_code_cal9) AT=0.0014375
+let code_cal_added500 = 1*seq_read_code_cal0_added500 + 2*seq_read_code_cal1_added500 + 4*seq_read_code_cal2_added500 + 8*seq_read_code_cal3_added500 + 16*seq_read_code_cal4_added500 + 32*seq_read_code_cal5_added500 + 64*seq_read_code_cal6_added500 + 128*seq_read_code_cal7_added500 + 256*seq_read_code_cal8_added500 + 512*seq_read_code_cal9_added500
+echo \\"code_cal_added500 = $&code_cal_added500\\"
+meas tran seq_read_code_meas0_added500 FIND v(seq_code_meas0) AT=0.0014375
+meas tran seq_read_code_meas1_added500 FIND v(seq_code_meas1) AT=0.0014375
+meas tran seq_read_code_meas2_added500 FIND v(seq_code_meas2) AT=0.0014375
+meas tran seq_read_code_meas3_added500 FIND v(seq_code_meas3) AT=0.0014375
+meas tran seq_read_code_meas4_added500 FIND v(seq_code_meas4) AT=0.0014375
+meas tran seq_read_code_meas5_added500 FIND v(seq_code_meas5) AT=0.0014375
+meas tran seq_read_code_meas6_added500 FIND v(seq_code_meas6) AT=0.0014375
+meas tran seq_read_code_meas7_added500 FIND v(seq_code_meas7) AT=0.0014375
+meas tran seq_read_code_meas8_added500 FIND v(seq_code_meas8) AT=0.0014375
+meas tran seq_read_code_meas9_added500 FIND v(seq_code_meas9) AT=0.0014375
+let code_meas_added500 = 1*seq_read_code_meas0_added500 + 2*seq_read_code_meas1_added500 + 4*seq_read_code_meas2_added500 + 8*seq_read_code_meas3_added500 + 16*seq_read_code_meas4_added500 + 32*seq_read_code_meas5_added500 + 64*seq_read_code_meas6_added500 + 128*seq_read_code_meas7_added500 + 256*seq_read_code_meas8_added500 + 512*seq_read_code_meas9_added500
+echo \\"code_meas_added500 = $&code_meas_added500\\"
+meas tran seq_read_flag_window_added500 FIND v(seq_flag_window) AT=0.0014375
+let flag_window_added500 = 1*seq_read_flag_window_added500
+echo \\"flag_window_added500 = $&flag_window_added500\\"
+meas tran seq_read_flag_end_added500 FIND v(seq_flag_end) AT=0.0014375
+let flag_end_added500 = 1*seq_read_flag_end_added500
+echo \\"flag_end_added500 = $&flag_end_added500\\"
+meas tran seq_read_done_added500 FIND v(seq_done) AT=0.0014375
+let done_added500 = 1*seq_read_done_added500
+echo \\"done_added500 = $&done_added500\\"
+meas tran truth_before_added500 FIND v(truth_across) AT=0.001324
+meas tran truth_after_added500 FIND v(truth_across) AT=0.001326
+let truth_dv_added500 = truth_after_added500 - truth_before_added500
+echo \\"truth_dv_added500 = $&truth_dv_added500\\"
+meas tran supply_charge INTEG i(vdd) FROM=0.000245 TO=0.000475
+let idd_avg_ua = -supply_charge / 0.00023 * 1e6
+echo \\"idd_avg_ua = $&idd_avg_ua\\"
+meas tran started WHEN v(seq_busy)=0.5 RISE=2
+meas tran ended WHEN v(seq_done)=0.5 RISE=2
 let t_meas_us = (ended - started) * 1e6
 echo \\"t_meas_us = $&t_meas_us\\"
-* a flagged reading prints no value
-if flag_window = 0
-  if flag_end = 0
-    let reading_lsb = code_cal - code_meas
-    echo \\"reading_lsb = $&reading_lsb\\"
-  end
-end
+echo \\"vdd_read = $&vdd_v\\"
+echo \\"x_reset_read = $&x_reset_v\\"
+let probe_dut_f = @c.xdut.PROBE.c1[capacitance]
+echo \\"probe_dut_f = $&probe_dut_f\\"
+let truth_probe_f = @c.xtruth.PROBE.c1[capacitance]
+echo \\"truth_probe_f = $&truth_probe_f\\"
+echo \\"bench_ct_ff = 1\\"
+echo \\"bench_c_trim_ff = 100\\"
+echo \\"bench_trim_ratio = 0.01\\"
+echo \\"bench_stray_ff = 1\\"
+echo \\"bench_feedback_ff = 10\\"
 .endc
 "}
