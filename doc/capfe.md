@@ -53,9 +53,9 @@ The routing of capfe adds 0.004 fF to the BR and BS imbalance, 0.017 fF from PRE
 
 ## First merged measurement
 
-The measure bench (xschem/NAME/tb_measure.sch) is an xschem testbench with capfe's symbol, the design's parasitic Cp on X (100 fF for capfe90), a bit clock at the design's 100 kHz and the sequencer through d_cosim, which `waitcalsizer draw` compiles with the design's reset code and calibration window. xschem netlists it into build/NAME/spice/tb_measure.spice. signoff runs it as the command `measure_bench run`, which puts signoff's header and extracted capfe in place of the deck's own models and cells, at every corner and mismatch sample. In this first form the bench runs one merged measurement (sequence 1 with Cr = Cs, nothing planted) and prints both codes, both flags, t_meas_us and, for a valid reading, reading_lsb. The rows that need the trim, the truth and the planted cases are not built.
+The measure bench (xschem/NAME/tb_measure.sch) is an xschem testbench with capfe's symbol, the design's parasitic Cp on X (100 fF for capfe90), a bit clock at the design's 100 kHz and the sequencer through d_cosim, which `waitcalsizer draw` compiles with the design's reset code and calibration window. xschem netlists it into build/NAME/spice/tb_measure.spice. signoff runs it as the command `measure_bench run`, which puts signoff's header and extracted capfe in place of the deck's own models and cells, at every corner and mismatch sample. In its first form the bench ran one merged measurement (sequence 1 with Cr = Cs, nothing planted) and printed both codes, both flags, t_meas_us and, for a valid reading, reading_lsb. The section Full measure bench below replaces it.
 
-`signoff sim signoff/capfe90.toml measure --corner tt --samples 0` on the commit that adds this note (capfe extracted with capacitance only):
+`signoff sim signoff/capfe90.toml measure --corner tt --samples 0` on commit 68639de (capfe extracted with capacitance only):
 
 | Design | code_cal | code_meas | flags | t_meas_us | run |
 |---|---|---|---|---|---|
@@ -101,3 +101,71 @@ The short form at a 500 kHz bit clock read 384 and 384 against 372 and 368 at 10
 ### Cost in CI
 
 One full run of the bench costs 20 s to 30 s on one thread at the chosen options on the capacitance-only netlist, and one short run 17 s. CI makes 86 runs of it (two configurations, three corners and 40 samples each), about 43 core minutes in the full form. A bench of six merged measurements will cost about six times as much per run, since the cost follows the switching events.
+
+## Full measure bench
+
+The full form of the measure bench (xschem/NAME/tb_measure.sch) runs six merged measurements back to back, with go held high and one idle clock between them:
+
+| Order | Mode | Case | Figures that use it |
+|---|---|---|---|
+| 1 | 2 (trim) | only the trim driver steps | lsb_trimmed_ff, trim_truth_error_pct |
+| 2 | 0 | nothing planted | offset_ff, cp_shift_ff, idd_avg_ua, t_meas_us |
+| 3 to 5 | 0 | 0.5, 1 and 3 % of Cr planted on the side of Cs | dc_error_0p5_ff, dc_error_1_ff, dc_error_3_ff |
+| 6 | 0 | nothing planted, 500 fF joined to X | cp_shift_ff |
+
+Every bench element is ideal and lives in the testbench:
+
+- The trim is C_trim from X to a lead driven by an E source of {vdd} times trim_ratio times the sequencer's 0 / 1 V trim node, with 1 fF of stray from that lead to X. The design inputs give C_trim and trim_ratio (340 fF and 1 % for capfe90, 100 fF and 1 % for capfe26), and C_T = C_trim * trim_ratio is 3.4 fF and 1.0 fF.
+- LSB_fF = C_T / (code_cal - code_meas) of the trim measurement. It is fixed for the run and never fitted to the truth, so the stray's share stays in the readings (the sizing report gives -0.0079 fF on a 3 % reading of capfe90).
+- Each planted capacitor goes from X to a source that follows PHI_S during its own measurement and rests at {vdd}, PHI_S's rest level, otherwise. It therefore steps only at its own phase change.
+- The 500 fF capacitor is joined to X by an ideal switch half a clock before the last measurement, while RST is high, so the reset loop settles X with it.
+
+A reading is (code_cal - code_meas) * LSB_fF and every figure is reading minus truth, signed, in fF. cp_shift_ff is the reading with 500 fF minus the reading of case 2. idd_avg_ua is the charge that the DUT's VDD source delivers over the 23 clocks of case 2, divided by their time. A reading with either flag gives no value to the figures that use it, and a flagged trim gives none to any reading.
+
+### Truth meter
+
+The truth comes from a second instance of the same extracted capfe in the same deck, fed from its own VDD source. A high-gain E source (gain 1e6) holds its X at the DUT's reset level, sampled while RST is high, through an ideal 10 fF feedback capacitor that an ideal switch resets while RST is high. PHI_R, PHI_S, the trim lead and the planted sources drive it as they drive the DUT, and it carries its own copies of C_trim, the stray and the planted capacitors. Its B inputs sit at the reset code and its CLK is low. The charge at each phase change is 10 fF times the step of the feedback capacitor's voltage between 1 us before and 1 us after it, and the true dC is that charge over {vdd}.
+
+Its RST is high only for the first 10 ns. With RST low from time 0, D, VREF and HOLD floated, the operating point failed through gmin and source stepping and D sat at 24 uV. With the short reset D starts at VCM (1.662 V at tt). The bench prints truth_x_op_v and truth_d_op_v and fails a run where either lies outside 0 to VDD.
+
+A gain of 1e6 leaves C_X / (A C_f), about 1.2e-4, of the charge on the held X, so the truth reads low by that share (0.0003 fF on 2.7 fF). A gain of 1e8 removed it but made the run 1.6 times slower. tests/test_measure_bench.py checks the meter on ideal elements within 0.1 %: 2.7 fF stepped by the supply in both directions, and C_trim with its stray stepped by 1 % of it. In every run the truth of the trim measurement is set against (C_trim + 1 fF) * trim_ratio and printed as trim_truth_error_pct, and a run outside 0.1 % fails.
+
+### Mismatch samples
+
+The kit draws the mismatch of every cap_cmim and MOS per instance, so a second capfe in the same deck carries its own Cr - Cs. In a probe of two instances with seed 7 the same unit read 11.204 fF and 11.273 fF. A deck that holds the truth instance alone draws the same values as the DUT of the first deck with the same seed. The sample form (SIGNOFF_SEED set, xschem/NAME/tb_measure_sample.sch) therefore runs the trim and case 2 on the DUT alone, and then a twin deck in which sources replace the DUT (X at the reset level that the first run read, CMP low) and the truth instance is the only capfe. Both runs print the capacitance of the first cap_cmim on X of their instance, and the figures are refused unless they agree to six digits. The sample form prints offset_ff, idd_avg_ua, lsb_trimmed_ff and t_meas_us, and no dC error or cp_shift figure.
+
+### Readings
+
+`signoff sim signoff/capfe90.toml measure --corner CORNER --samples 0` on commit d4be696 (capfe extracted with capacitance only, the three corners run at once):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim, code_cal / code_meas | 268 / 0 | 304 / 24 | 224 / 0 |
+| case 2 (0 %) | 268 / 262 | 304 / 297 | 224 / 216 |
+| 0.5 % | 265 / 304 | 304 / 334 | 224 / 257 |
+| 1 % | 268 / 344 | 304 / 369 | 224 / 304 |
+| 3 % | 268 / 499 | 304 / 513 | 224 / 480 |
+| 0 % with 500 fF | 112 / 103 | 176 / 159 | 31 / 24 |
+| flags | window on all, end on the trim | window on all | window on all, end on the trim |
+| truth of the trim (fF) | 3.4096 | 3.4096 | 3.4097 |
+| trim_truth_error_pct | -0.012 | -0.013 | -0.010 |
+| truth of case 2 (fF) | 0.0326 | 0.0324 | 0.0329 |
+| truth of 0.5 / 1 / 3 % (fF) | -0.4173 / -0.8672 / -2.6669 | -0.4176 / -0.8675 / -2.6672 | -0.4170 / -0.8669 / -2.6666 |
+| idd_avg_ua | 27.05 | 18.26 | 33.88 |
+| t_meas_us | 230 | 230 | 230 |
+| run, one thread | 369 s | 413 s | 366 s |
+
+Every calibration code lies below the window, so no reading is valid and the bench prints no dC error, offset, cp_shift or LSB figure. The cause is the layout fault of capfe_cmp named under First merged measurement. C_trim adds 341 fF to X, so the same null shift costs more codes than in the first form (268 against 372 at tt), and the trim's 320 codes then run into code 0 at tt and ff_hot. The trim needs a calibration code of at least about 330 to stay off the end code, which a mended comparator gives (the schematic netlist read 532).
+
+The figures were set against hand values as follows:
+
+- The truth of case 2 is the imbalance of X to BR and BS (0.031 fF in the extraction, section Couplings of X after extraction), and each planted truth equals it minus the planted value and the meter's 1.2e-4 share.
+- The truth of the trim is (340 + 1) fF times 1 %, less the same share.
+- idd_avg_ua at tt, 27.05 uA, against the preamplifier and bias current of 25.1 uA (doc/capfe_cmp.md) and the VCM generator's 1.65 uA (capfe_switch result table), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
+- lsb_trimmed_ff has no value on any corner. From the codes alone, the trim at ss_cold moved 280 codes for 3.41 fF (0.0122 fF a code) and the planted 3 % case moved 216 codes from case 2 for 2.70 fF (0.0125 fF a code), against the sizing's lsb_ff of 0.01055 fF. These codes come from outside the window, so they are no test of the trim, and the check against the sizing waits for the mended comparator.
+
+### Cost
+
+One run of the full form costs 366 s to 413 s on one thread, with three runs at once. The DUT alone costs about a tenth of that per simulated microsecond (3.6 s against 33 s for the first 30 us at tt), so the truth instance and its charge amplifier take most of the time. A gain of 1e8 took 33 s for those 30 us and 1e6 took 21 s. One run of the sample form at tt with mismatch seed 3 (`measure_bench run` by hand on signoff's tt header with the kit's mismatch sections, seed 3, and the extracted capfe of the tt run) cost 47 s for the DUT and 16 s for the truth twin. The probe capacitors of the two runs agreed, the calibration code read 268 (flagged), the truth of case 2 was 0.0779 fF against 0.0326 fF without mismatch, trim_truth_error_pct was -0.024 and idd_avg_ua 26.86 uA. Since the truth instance alone runs fast, the full form split the same way would cost about half as much, but the corners keep the truth in the same deck.
+
+With 366 s a run, the 6 corner runs of both configurations take about 37 core minutes. The mismatch samples cannot run the full form in the CI budget, which is why the sample form prints no dC error or cp_shift figure, and the rows dc_error_*_mc and cp_shift_mc get no value.
