@@ -161,7 +161,7 @@ The figures were set against hand values as follows:
 
 - The truth of case 2 is the imbalance of X to BR and BS (0.031 fF in the extraction, section Couplings of X after extraction), and each planted truth equals it minus the planted value and the meter's 1.2e-4 share.
 - The truth of the trim is (340 + 1) fF times 1 %, less the same share.
-- idd_avg_ua at tt, 27.05 uA, against the preamplifier and bias current of 25.1 uA (doc/capfe_cmp.md) and the VCM generator's 1.65 uA (capfe_switch result table), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
+- idd_avg_ua at tt, 27.05 uA, against the preamplifier and bias current of 25.1 uA (capfe_cmp design note, operating points at reset) and the VCM generator's 1.65 uA (capfe_switch result table, current from VDD), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
 - lsb_trimmed_ff has no value on any corner. From the codes alone, the trim at ss_cold moved 280 codes for 3.41 fF (0.0122 fF a code) and the planted 3 % case moved 216 codes from case 2 for 2.70 fF (0.0125 fF a code), against the sizing's lsb_ff of 0.01055 fF. These codes come from outside the window, so they are no test of the trim, and the check against the sizing waits for the mended comparator.
 
 ### Cost
