@@ -402,7 +402,9 @@ def test_full_form_prints_every_figure(tmp_path):
     assert lines[0].startswith("measure: tt, mismatch seed none, full form")
     names = {line.split(" = ")[0] for line in lines[1:]}
     assert {"dc_error_0p5_ff", "dc_error_1_ff", "dc_error_3_ff", "offset_ff", "cp_shift_ff", "idd_avg_ua", "t_meas_us"} <= names
-    assert "xtruth" in (tmp_path / "run" / "measure" / "deck.cir").read_text()
+    assert "xtruth" not in (tmp_path / "run" / "measure" / "deck.cir").read_text()
+    twin = (tmp_path / "run" / "truth" / "deck.cir").read_text()
+    assert "xtruth" in twin and not any(line.startswith("xdut ") for line in twin.splitlines())
 
 
 def test_sample_form_runs_the_dut_and_its_twin(tmp_path):

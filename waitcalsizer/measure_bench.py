@@ -9,7 +9,7 @@ from pathlib import Path
 
 from waitcalsizer import cmp_bench, dac_bench, inputs, schematic, sequencer, thesis, top_cell
 from waitcalsizer.cmp_bench import SUPPLY, clock
-from waitcalsizer.dac_bench import design_name, design_vdd
+from waitcalsizer.dac_bench import design_clock_hz, design_name, design_vdd
 from waitcalsizer.errors import ToolError
 from waitcalsizer.ngspice import run_deck
 from waitcalsizer.switch_benches import sizing_number
@@ -83,10 +83,6 @@ def design_inputs(sizing: dict, designs: Path = REPOSITORY / "designs") -> input
         return inputs.load(path)
     except FileNotFoundError:
         raise MeasureBenchError(f"{path}: no design input for the sizing's design") from None
-
-
-def design_clock_hz(sizing: dict, designs: Path = REPOSITORY / "designs") -> float:
-    return design_inputs(sizing, designs).clock * 1e3
 
 
 def _escaped(lines) -> str:
@@ -538,18 +534,15 @@ def signoff_run(design: str, environment=None, root: Path = REPOSITORY, ngspice:
     environment = os.environ if environment is None else environment
     folder = Path(environment.get("SIGNOFF_DIR") or ".")
     seed = environment.get("SIGNOFF_SEED") or ""
-    if not seed:
-        deck = signoff_deck(design, environment, root)
-        result = run_deck(deck, folder / "measure", _names(CASES), ngspice=ngspice, guard_s=HANG_GUARD_S)
-        lines = figures(result.values, result.values, CASES)
-        cost = f"full form, {result.seconds:.0f} s on one thread"
-    else:
-        deck = signoff_deck(design, environment, root, SAMPLE_BENCH)
-        reading = run_deck(without_truth(deck), folder / "measure", _names(SAMPLE_CASES, truth=False), ngspice=ngspice, guard_s=HANG_GUARD_S)
-        twin = twin_truth(deck, reading.values["x_reset_read"])
-        truth = run_deck(twin, folder / "truth", _names(SAMPLE_CASES, dut=False), ngspice=ngspice, guard_s=HANG_GUARD_S)
-        lines = figures(reading.values, truth.values, SAMPLE_CASES)
-        cost = f"sample form, {reading.seconds:.0f} s and {truth.seconds:.0f} s for the truth twin on one thread"
+    bench, cases, form = (SAMPLE_BENCH, SAMPLE_CASES, "sample form") if seed else (BENCH, CASES, "full form")
+    # The truth instance runs in a twin deck of its own. In one deck with the DUT a run took ten times as long,
+    # and under mismatch a second instance would draw a Cr - Cs of its own.
+    deck = signoff_deck(design, environment, root, bench)
+    reading = run_deck(without_truth(deck), folder / "measure", _names(cases, truth=False), ngspice=ngspice, guard_s=HANG_GUARD_S)
+    twin = twin_truth(deck, reading.values["x_reset_read"])
+    truth = run_deck(twin, folder / "truth", _names(cases, dut=False), ngspice=ngspice, guard_s=HANG_GUARD_S)
+    lines = figures(reading.values, truth.values, cases)
+    cost = f"{form}, {reading.seconds:.0f} s and {truth.seconds:.0f} s for the truth twin on one thread"
     corner = environment.get("SIGNOFF_CORNER", "corner not set")
     return [f"measure: {corner}, mismatch seed {seed or 'none'}, {cost}"] + lines
 

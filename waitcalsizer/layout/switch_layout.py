@@ -137,7 +137,7 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     canvas.horizontal(exit_y, left_edge, pre.x)
     canvas.label("Metal3", "PRE", db.DPoint(left_edge, exit_y))
     vref = nmos["SV"].point("D")
-    vref_y = snap((vref.y + low) / 2)
+    vref_y = vref.y
     canvas.via("Via2", vref.x, vref_y)
     canvas.horizontal(vref_y, left_edge, vref.x)
     canvas.label("Metal3", "VREF", db.DPoint(left_edge, vref_y))
