@@ -19,12 +19,12 @@ First review
      - LSB_fF follows the MIM density, so an untrimmed reading of a 3 % difference is off by -0.25 fF at ss_cold (wcs) and +0.3 fF at ff_hot (bcs).
      - blocker
      - A gain trim of each part against a known C_T at X, run at each corner and sample before the readings. C_T differs from every planted value, and LSB_fF is never fitted to the bench's truth.
-     - The input check that C_T fits the dC range and differs from the planted values (tests/test_inputs.py::test_relations), the sizing's trim share (tests/test_sizing.py::test_review_1_trim_reference_inside_the_range) and the trim arithmetic against worked cases (tests/test_thesis.py::test_trim_and_reading_of_a_worked_case, test_trim_at_its_limit). The measure bench rows at ss_cold and ff_hot are not built yet.
+     - The input check that C_T fits the dC range and differs from the planted values (tests/test_inputs.py::test_relations), the sizing's trim share (tests/test_sizing.py::test_review_1_trim_reference_inside_the_range) and the trim arithmetic against worked cases (tests/test_thesis.py::test_trim_and_reading_of_a_worked_case, test_trim_at_its_limit). The measure bench runs the trim at every corner before the readings and fixes LSB_fF from it (0.01122, 0.01227 and 0.01015 fF at tt, ss_cold and ff_hot on capfe90), and its dC error rows hold at ss_cold and ff_hot on the extracted capfe90 (doc/capfe.md, section Full measure bench).
    * - 2
      - S3 eight times wider cannot fail the offset row, because its charge cancels in the merged sequence and no range limit separates one S3 from eight.
      - blocker
      - The closed-loop topology takes the offset out of the calibration code, and the sequencer flags a calibration code outside an explicit window of twice the worst S3 charge plus kT/C and the residual offset.
-     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). The sequencer's window flag one code inside and outside each end of the window (tests/test_sequencer.py::test_window_flag_at_each_edge). Not built yet: the S3 fault entry on the offset row (signoff/pending, capfe:fault:s3_eight_wide).
+     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). The sequencer's window flag one code inside and outside each end of the window (tests/test_sequencer.py::test_window_flag_at_each_edge). The fault s3_eight_wide (tests/faults/s3_eight_wide.patch) on the offset row of capfe90. On the first form of the bench S3 eight times wider read calibration codes of 599 at tt and 621 at ff_hot, outside the window of 442 to 582, and 580 at ss_cold, just inside it, so the fault fails the offset row at two of the three corners (signoff/pending).
    * - 3
      - A planted residual charge drawn as series R-C branches beside Cr and Cs cancels, because PHI_R and PHI_S are complementary.
      - serious
@@ -44,7 +44,7 @@ First review
      - One DAC MSB unit removed cannot fail the 0.1 fF dC error row, because it moves a reading by 1 LSB only where the two codes straddle code 512.
      - serious
      - The required entry is kept as a listed miss with this arithmetic, and an own check of the DAC step from code 511 to 512 at D catches the same patch.
-     - The DAC step bench's own row dac_msb_step (the step from code 511 to 512 at D, 0.5 to 1.5 mean steps at the three corners and in 40 samples, doc/capfe_dac.md) and the fault msb_unit_step, which removes one b9 unit from schematic and layout and fails that row in signoff's run of capfe90. Not built yet: the entry on the dC error rows, which needs the measure bench (signoff/pending, capfe:fault:msb_unit_dc_error).
+     - The DAC step bench's own row dac_msb_step (the step from code 511 to 512 at D, 0.5 to 1.5 mean steps at the three corners and in 40 samples, doc/capfe_dac.md) and the fault msb_unit_step, which removes one b9 unit from schematic and layout and fails that row in signoff's run of capfe90. The entry msb_unit_dc_error plants the same patch on the dC error row of 3 %. On capfe90 the calibration codes lie near 500 and the measurement codes of the planted cases above 512 (536 to 752 at the three corners), so those readings straddle code 512 and the missing unit moves each by about 1 LSB (0.011 fF), well inside the 0.1 fF row. The entry is therefore expected to miss and is listed in signoff/pending, as the plan foresaw.
    * - 7
      - VCM noise was missing: with 5 uA and 1 pF it is about 64 uV rms, 0.066 fF at 3 sigma with 500 fF added.
      - serious
@@ -116,7 +116,7 @@ Review of the changed plan
      - The CI budget does not close at 140 s per measure run.
      - blocker
      - The Monte Carlo samples run a short form of the measure bench at a faster clock, and a make target compares both forms on five samples.
-     - Not built yet: the measure bench and its short form (signoff/pending, capfe:bench:measure and capfe:budget:ci_timing).
+     - The measure bench's corners run the full form and its mismatch samples a sample form of the trim and the 0 % case, with the truth instance in a twin deck (doc/capfe.md). A faster clock was studied and set aside: at 500 kHz the codes moved by up to 10 codes, and a run cost 15 s against 18 s, because the cost follows the switching events (make measure-study). The CI timing on 8 and 2 cores is in row 8 and signoff/pending (capfe:budget:ci_timing).
    * - 13
      - A floor of half of A/C_X rejects a good cascoded stage and passes a stage with a gain of 20.
      - serious
@@ -126,7 +126,7 @@ Review of the changed plan
      - The trim source swung from VSS to VDD on 340 fF, about 32 000 LSB.
      - serious
      - The trim source steps by exactly VDD times the ratio, and a truth run checks C_T within 0.1 %.
-     - Not built yet: the trim in the measure bench (signoff/pending, capfe:review:trim_stray and capfe:bench:measure).
+     - The measure bench steps C_trim (340 fF on capfe90) by exactly {vdd} times trim_ratio (1 %) from the same parameters, with a 1 fF stray from the trim lead to X, and its truth run of the trim checks C_T within 0.1 % in every run (trim_truth_error_pct, -0.013 %, -0.014 % and -0.009 % at tt, ss_cold and ff_hot on capfe90). The trim measurement stays clear of the end codes on the mended comparator.
 
 Probe of simulation accuracy
 ----------------------------
@@ -144,7 +144,7 @@ Probe of simulation accuracy
      - Integrating the holding source's current with meas INTEG lost about 300 aC across a switching edge.
      - serious
      - The truth is measured in a way that conserves charge by construction and checked against C times the supply step.
-     - Not built yet: the truth meter of the measure bench (signoff/pending, capfe:bench:measure).
+     - The measure bench's truth meter, an ideal charge amplifier (gain 1e6, 10 fF feedback) holding X of a twin instance of the extracted capfe, set against C times the supply step on an ideal 2.7 fF plant within 0.1 % (tests/test_measure_bench.py). The truth of the 0 % case, 0.033 fF, equals the extracted imbalance of X to BR and BS (0.031 fF).
    * - 16
      - A floating node on 1024 cap_cmim units drifted by 0.5 to 1.9 LSB over 230 us, depending on the step options.
      - serious

@@ -42,6 +42,31 @@ def test_a_bad_run_fails(tmp_path, body, words):
         ngspice.run_deck("* title\n.end\n", tmp_path / "run", ["a_v"], ngspice=fake(tmp_path, body))
 
 
+FAILED_STEPPING = (
+    "echo 'Note: Starting dynamic gmin stepping' >&2; echo 'Warning: Dynamic gmin stepping failed' >&2; "
+    "echo 'Note: Starting true gmin stepping' >&2; echo 'Warning: True gmin stepping failed' >&2; "
+    "echo 'Note: Starting source stepping' >&2; echo 'Warning: source stepping failed' >&2; "
+)
+
+
+def test_an_operating_point_found_after_every_stepping_failed_passes(tmp_path):
+    body = FAILED_STEPPING + "echo 'Note: Transient op started' >&2; echo 'Note: Transient op finished successfully' >&2; echo 'a_v = 1'"
+    assert ngspice.run_deck("* title\n.end\n", tmp_path / "run", ["a_v"], ngspice=fake(tmp_path, body)).values == {"a_v": 1.0}
+
+
+@pytest.mark.parametrize(
+    "tail, words",
+    [
+        ("echo 'Note: Transient op started' >&2; echo 'a_v = 1'", "source stepping failed"),
+        ("echo 'Note: Transient op finished successfully' >&2; echo 'Warning: singular matrix' >&2; echo 'a_v = 1'", "singular matrix"),
+    ],
+)
+def test_failed_stepping_without_a_found_operating_point_fails(tmp_path, tail, words):
+    with pytest.raises(RunError, match=words):
+        ngspice.run_deck("* title\n.end\n", tmp_path / "run", ["a_v"], ngspice=fake(tmp_path, FAILED_STEPPING + tail))
+
+
+
 def test_a_missing_program_fails(tmp_path):
     with pytest.raises(RunError, match="not found on PATH"):
         ngspice.run_deck("* title\n.end\n", tmp_path / "run", ["a_v"], ngspice=str(tmp_path / "absent"))

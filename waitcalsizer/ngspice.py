@@ -24,6 +24,11 @@ STEPPING_NOTE = re.compile(
     r"^Note: (Starting (dynamic |spice3 |true )?(gmin|source) stepping|((dynamic|spice3|true) )?(gmin|source) stepping completed)$",
     re.IGNORECASE,
 )
+# When every stepping fails, ngspice finds the operating point of a transient by a pseudo-transient run. Those
+# warnings pass only where the run then reports that operating point as found.
+STEPPING_FAILED = re.compile(r"^Warning: ((dynamic|spice3|true) )?(gmin|source) stepping failed$", re.IGNORECASE)
+TRANSIENT_OP = re.compile(r"^Note: Transient op (started|finished successfully)$", re.IGNORECASE)
+TRANSIENT_OP_FOUND = "Note: Transient op finished successfully"
 
 
 class RunError(ToolError, RuntimeError):
@@ -81,7 +86,9 @@ def run_deck(deck: str, folder, names=(), ngspice: str = "ngspice", name: str = 
     if process.returncode != 0:
         output = _first_lines(process.stderr or process.stdout)
         raise RunError(f"{source}: ngspice exited with {process.returncode}: {output}")
-    unexpected = [line for line in process.stderr.splitlines() if line.strip() and not STEPPING_NOTE.match(line.strip())]
+    found = any(line.strip().lower() == TRANSIENT_OP_FOUND.lower() for line in process.stderr.splitlines())
+    allowed = (STEPPING_NOTE, STEPPING_FAILED, TRANSIENT_OP) if found else (STEPPING_NOTE,)
+    unexpected = [line for line in process.stderr.splitlines() if line.strip() and not any(rule.match(line.strip()) for rule in allowed)]
     if unexpected:
         raise RunError(f"{source}: ngspice wrote to stderr: {_first_lines(chr(10).join(unexpected))}")
     faults = [line.strip() for line in process.stdout.splitlines() if FAULT_LINE.search(line)]

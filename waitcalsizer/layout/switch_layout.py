@@ -91,9 +91,13 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     for point in gates:
         canvas.vertical(point.x, point.x, point.y, low)
         canvas.via("Via2", point.x, low)
+    canvas.horizontal(low, min(point.x for point in gates), max(point.x for point in gates))
+    # RST leaves on the left from S_V's gate, below VREF's exit, so that it crosses no VREF wire
     left_edge = snap(substrate.outer.left, up=False)
-    canvas.horizontal(low, left_edge, max(point.x for point in gates))
-    canvas.label("Metal3", "RST", db.DPoint(left_edge, low))
+    sv_gate = gates[0]
+    canvas.via("Via2", sv_gate.x, sv_gate.y)
+    canvas.horizontal(sv_gate.y, left_edge, sv_gate.x)
+    canvas.label("Metal3", "RST", db.DPoint(left_edge, sv_gate.y))
 
     # VCM
     nv_gate, pv_gate = nmos["NV"].point("G"), p_placed["PV"].point("G")
@@ -137,7 +141,7 @@ def draw(sizes: SwitchSizes, layout: db.Layout) -> db.Cell:
     canvas.horizontal(exit_y, left_edge, pre.x)
     canvas.label("Metal3", "PRE", db.DPoint(left_edge, exit_y))
     vref = nmos["SV"].point("D")
-    vref_y = vref.y
+    vref_y = snap((vref.y + low) / 2)
     canvas.via("Via2", vref.x, vref_y)
     canvas.horizontal(vref_y, left_edge, vref.x)
     canvas.label("Metal3", "VREF", db.DPoint(left_edge, vref_y))

@@ -191,7 +191,9 @@ def draw(caps_plan: CapsPlan, switch_sizes: SwitchSizes, dac_plan: DacPlan, driv
         canvas.label("Metal3", name, db.DPoint(right_edge, y))
 
     # PRE, VREF AND RST: up the gap between VSS wires, then over the comparator to its pins
-    order = ("PRE", "VSS", "VREF", "VSS", "RST")
+    # The exits leave the switch from the bottom up in this order, each to its own column and track, so that
+    # none crosses another; RST's track only crosses VREF's pin at the comparator.
+    order = ("PRE", "VSS", "RST", "VSS", "VREF")
     column_x = [snap(column_left - COLUMN_GAP / 2 - pitch * (len(order) - 1) / 2 + pitch * index) for index in range(len(order))]
     cmp_top = outline["cmp"].top
     track_y = [snap(cmp_top + TRACKS_OVER_CMP + pitch * index, up=True) for index in range(len(order))]
@@ -200,7 +202,11 @@ def draw(caps_plan: CapsPlan, switch_sizes: SwitchSizes, dac_plan: DacPlan, driv
     top_edge = snap(vdd_y + SUPPLY_WIDTH / 2 + PORT_MARGIN, up=True)
     switch_pins = at["switch"]
     leftmost = min(at["cmp"][name].point.x for name in ("PRE", "VREF", "RST", "CLK", "CMP", "VSS", "VDD"))
-    vss_strap_y = snap((switch_pins["PRE"].point.y + switch_pins["VREF"].point.y) / 2)
+    exits_y = [switch_pins[name].point.y for name in order if name != "VSS"]
+    if exits_y != sorted(exits_y):
+        raise LayoutError("the switch's PRE, RST and VREF exits are not in that order from the bottom up")
+    vss_strap_y = snap((switch_pins["PRE"].point.y + switch_pins["RST"].point.y) / 2)
+    rst_port_x = snap(leftmost - 2 * pitch)
     for index, (name, x, y) in enumerate(zip(order, column_x, track_y)):
         if name == "VSS":
             canvas.vertical(x, x, vss_strap_y, vss_y)
@@ -214,12 +220,14 @@ def draw(caps_plan: CapsPlan, switch_sizes: SwitchSizes, dac_plan: DacPlan, driv
         canvas.vertical(x, x, exit_pin.point.y, y)
         canvas.via("Via2", x, y)
         target = at["cmp"][name]
-        canvas.horizontal(y, target.point.x, x)
+        canvas.horizontal(y, rst_port_x if name == "RST" else target.point.x, x)
         canvas.via("Via3", target.point.x, y)
-        upper = top_edge if name == "RST" else y
-        canvas.vertical(target.point.x, target.point.x, target.box.top - wire, upper, layer="Metal4")
+        canvas.vertical(target.point.x, target.point.x, target.box.top - wire, y, layer="Metal4")
         if name == "RST":
-            canvas.label("Metal4", name, db.DPoint(target.point.x, top_edge))
+            # the port leaves left of the comparator's pins, clear of VREF's track
+            canvas.via("Via2", rst_port_x, y)
+            canvas.vertical(rst_port_x, rst_port_x, y, top_edge)
+            canvas.label("Metal2", name, db.DPoint(rst_port_x, top_edge))
     ring = switch_pins["VSS"].box
     strap = routing.cut("Via1") / 2 + kit.rule("V1_c1")
     canvas.box("Metal1", db.DBox(column_x[1] - strap, vss_strap_y - strap, ring.left + wire, vss_strap_y + strap))

@@ -134,7 +134,9 @@ A reading is (code_cal - code_meas) * LSB_fF and every figure is reading minus t
 
 ### Truth meter
 
-The truth comes from a second instance of the same extracted capfe in the same deck, fed from its own VDD source. A high-gain E source (gain 1e6) holds its X at the DUT's reset level, sampled while RST is high, through an ideal 10 fF feedback capacitor that an ideal switch resets while RST is high. PHI_R, PHI_S, the trim lead and the planted sources drive it as they drive the DUT, and it carries its own copies of C_trim, the stray and the planted capacitors. Its B inputs sit at the reset code and its CLK is low. The charge at each phase change is 10 fF times the step of the feedback capacitor's voltage between 1 us before and 1 us after it, and the true dC is that charge over {vdd}.
+The truth comes from a twin instance of the same extracted capfe, run in a second deck of the same bench command right after the DUT's deck. In the twin deck sources replace the DUT (X at the reset level that the DUT's run read, CMP low), and the truth instance, fed from its own VDD source, is the only capfe. A high-gain E source (gain 1e6) holds its X at that level through an ideal 10 fF feedback capacitor that an ideal switch resets while RST is high. PHI_R, PHI_S, the trim lead and the planted sources drive it as they drive the DUT, and it carries its own copies of C_trim, the stray and the planted capacitors. Its B inputs sit at the reset code and its CLK is low. The charge at each phase change is 10 fF times the step of the feedback capacitor's voltage between 1 us before and 1 us after it, and the true dC is that charge over {vdd}.
+
+With the truth instance in the DUT's own deck a full run took 366 s to 413 s on one thread (commit d4be696). In the twin deck it takes about 50 s, and the DUT's deck about 125 s to 142 s. A second instance in the same deck would also draw a Cr - Cs of its own under mismatch (below).
 
 Its RST is high only for the first 10 ns. With RST low from time 0, D, VREF and HOLD floated, the operating point failed through gmin and source stepping and D sat at 24 uV. With the short reset D starts at VCM (1.662 V at tt). The bench prints truth_x_op_v and truth_d_op_v and fails a run where either lies outside 0 to VDD.
 
@@ -146,36 +148,30 @@ The kit draws the mismatch of every cap_cmim and MOS per instance, so a second c
 
 ### Readings
 
-`signoff sim signoff/capfe90.toml measure --corner CORNER --samples 0` on commit d4be696 (capfe extracted with capacitance only, the three corners run at once):
+`signoff sim signoff/NAME.toml measure --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 804d8fa, with capfe extracted with capacitance only. Every figure is reading minus truth in fF, and every row is met at the three corners in both designs:
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| trim, code_cal / code_meas | 268 / 0 | 304 / 24 | 224 / 0 |
-| case 2 (0 %) | 268 / 262 | 304 / 297 | 224 / 216 |
-| 0.5 % | 265 / 304 | 304 / 334 | 224 / 257 |
-| 1 % | 268 / 344 | 304 / 369 | 224 / 304 |
-| 3 % | 268 / 499 | 304 / 513 | 224 / 480 |
-| 0 % with 500 fF | 112 / 103 | 176 / 159 | 31 / 24 |
-| flags | window on all, end on the trim | window on all | window on all, end on the trim |
-| truth of the trim (fF) | 3.4096 | 3.4096 | 3.4097 |
-| trim_truth_error_pct | -0.012 | -0.013 | -0.010 |
-| truth of case 2 (fF) | 0.0326 | 0.0324 | 0.0329 |
-| truth of 0.5 / 1 / 3 % (fF) | -0.4173 / -0.8672 / -2.6669 | -0.4176 / -0.8675 / -2.6672 | -0.4170 / -0.8669 / -2.6666 |
-| idd_avg_ua | 27.05 | 18.26 | 33.88 |
-| t_meas_us | 230 | 230 | 230 |
-| run, one thread | 369 s | 413 s | 366 s |
+| Figure | capfe90 tt | ss_cold | ff_hot | capfe26 tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| dc_error_0p5_ff | 0.0126 | 0.0116 | 0.0305 | -0.0038 | 0.0142 | -0.0016 |
+| dc_error_1_ff | 0.0248 | 0.0197 | 0.0237 | -0.0003 | 0.0145 | 0.0073 |
+| dc_error_3_ff | 0.0291 | 0.0395 | 0.0371 | 0.0024 | 0.0221 | 0.0114 |
+| offset_ff | 0.0115 | -0.0086 | 0.0170 | -0.0016 | 0.0077 | -0.0000 |
+| cp_shift_ff | 0.0337 | 0.0245 | -0.0101 | 0.0000 | -0.0185 | 0.0105 |
+| idd_avg_ua | 27.0 | 18.2 | 33.9 | 26.9 | 18.1 | 33.8 |
+| lsb_trimmed_ff | 0.01122 | 0.01227 | 0.01015 | 0.00575 | 0.00617 | 0.00526 |
+| trim_truth_error_pct | -0.013 | -0.014 | -0.009 | -0.003 | 0.006 | -0.001 |
+| truth of the 0 % case (fF) | 0.0334 | 0.0332 | 0.0337 | 0.0419 | 0.0417 | 0.0421 |
+| run, one thread (DUT, truth twin) | 125 s, 48 s | 142 s, 53 s | 121 s, 44 s | 122 s, 50 s | 136 s, 55 s | 118 s, 52 s |
 
-Every calibration code lies below the window, so no reading is valid and the bench prints no dC error, offset, cp_shift or LSB figure. The cause is the layout fault of capfe_cmp named under First merged measurement. C_trim adds 341 fF to X, so the same null shift costs more codes than in the first form (268 against 372 at tt), and the trim's 320 codes then run into code 0 at tt and ff_hot. The trim needs a calibration code of at least about 330 to stay off the end code, which a mended comparator gives (the schematic netlist read 532).
+The calibration codes of capfe90 lie between 493 and 506, inside the window of 442 to 582. The trim moves about 300 codes, and the measurement codes of the planted cases lie between 531 and 752.
 
 The figures were set against hand values as follows:
 
-- The truth of case 2 is the imbalance of X to BR and BS (0.031 fF in the extraction, section Couplings of X after extraction), and each planted truth equals it minus the planted value and the meter's 1.2e-4 share.
+- The truth of the 0 % case is the imbalance of X to BR and BS (0.031 fF in the extraction, section Couplings of X after extraction), and each planted truth equals it minus the planted value and the meter's 1.2e-4 share.
 - The truth of the trim is (340 + 1) fF times 1 %, less the same share.
-- idd_avg_ua at tt, 27.05 uA, against the preamplifier and bias current of 25.1 uA (capfe_cmp design note, operating points at reset) and the VCM generator's 1.65 uA (capfe_switch result table, current from VDD), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
-- lsb_trimmed_ff has no value on any corner. From the codes alone, the trim at ss_cold moved 280 codes for 3.41 fF (0.0122 fF a code) and the planted 3 % case moved 216 codes from case 2 for 2.70 fF (0.0125 fF a code), against the sizing's lsb_ff of 0.01055 fF. These codes come from outside the window, so they are no test of the trim, and the check against the sizing waits for the mended comparator.
+- lsb_trimmed_ff at tt, 0.01122 fF, against the sizing's lsb_ff of 0.01055 fF, which is taken at the bcs corner with a C_X that the sizing's comparator model puts about 220 fF too high (capfe_cmp design note, section Sizing model). At ff_hot (bcs) the trim gives 0.01015 fF, within 4 % of the sizing.
+- idd_avg_ua at tt, 27.0 uA, against the preamplifier and bias current of 25.1 uA (capfe_cmp design note, operating points at reset) and the VCM generator's 1.65 uA (capfe_switch result table, current from VDD), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
 
 ### Cost
 
-One run of the full form costs 366 s to 413 s on one thread, with three runs at once. The DUT alone costs about a tenth of that per simulated microsecond (3.6 s against 33 s for the first 30 us at tt), so the truth instance and its charge amplifier take most of the time. A gain of 1e8 took 33 s for those 30 us and 1e6 took 21 s. One run of the sample form at tt with mismatch seed 3 (`measure_bench run` by hand on signoff's tt header with the kit's mismatch sections, seed 3, and the extracted capfe of the tt run) cost 47 s for the DUT and 16 s for the truth twin. The probe capacitors of the two runs agreed, the calibration code read 268 (flagged), the truth of case 2 was 0.0779 fF against 0.0326 fF without mismatch, trim_truth_error_pct was -0.024 and idd_avg_ua 26.86 uA. Since the truth instance alone runs fast, the full form split the same way would cost about half as much, but the corners keep the truth in the same deck.
-
-With 366 s a run, the 6 corner runs of both configurations take about 37 core minutes. The mismatch samples cannot run the full form in the CI budget, which is why the sample form prints no dC error or cp_shift figure, and the rows dc_error_*_mc and cp_shift_mc get no value.
+One run of the full form costs about 175 s on one thread (the DUT's deck and the truth twin), and one run of the sample form about 63 s (47 s and 16 s at tt with mismatch seed 3, commit d4be696). CI runs the full form at the three corners of both configurations and the sample form for 40 samples of each, about 17 and 84 core minutes. The mismatch samples cannot run the full form within the CI budget, so the sample form prints no dC error or cp_shift figure and the rows dc_error_*_mc and cp_shift_mc get no value (signoff/pending).
