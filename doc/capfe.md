@@ -22,7 +22,7 @@ waitcalsizer/layout/top_layout.py draws the four cells into one layout and place
 - capfe_caps is turned half round over the right end of the DAC, so that its D, BR and BS pins face up, next to the upper end of the DAC's D spine.
 - capfe_switch sits over the caps with its lower-edge pins facing them. S3's X exit lies over the caps' X spine, so X drops from S3 straight onto the spine through one stack from Metal2 to TopMetal2, and runs about 7 um on Metal4 into the comparator.
 - capfe_cmp is mirrored and placed left of the caps and the switch, with its X pin on its right edge at the height of that stack.
-- PRE, VREF and RST leave the switch on its left edge (capfe_switch was changed for this) and climb a channel between two VSS wires to tracks over the comparator, where they reach its pins from above. Every one of these wires lies on the far side of the switch from X, and none crosses another.
+- PRE, RST and VREF leave the switch on its left edge, in that order from the bottom up (capfe_switch was changed for this), and climb a channel with a VSS wire between each two of them to tracks over the comparator, where they reach its pins from above. Every one of these wires lies on the far side of the switch from X. RST leaves from S_V's gate below VREF's exit, because an exit above it crossed VREF's wire and coupled RST to VREF by 0.20 fF, against 0.085 fF now (0.043 fF with the exits on the lower edge). RST's track crosses VREF's pin once at the comparator, and RST's port leaves left of the comparator's pins.
 - D runs on a Metal4 track over the caps from the switch to a stack onto the DAC's spine, which is extended on TopMetal2 past the caps' right edge.
 - BR, BS, PHI_R and PHI_S run on Metal3 tracks in the same channel, right of X's stack by more than 15 um. PHI_R and PHI_S leave on the right edge of capfe.
 - VDD and VSS climb the left side from the DAC's rails to two rails over the comparator. The switch's rings, the comparator's supply pins and, on Metal5, the caps' dummy ring join them.

@@ -150,6 +150,8 @@ Every row holds at every corner. The null is the charge at X, in LSB, at which t
 
 The raw offset of 40 samples at tt has a sigma of 0.948 mV on the schematic and 0.897 mV extracted, against the stretch row's 2 mV. Its mean lies near 3.65 mV, which is the latch's kickback threshold and cancels in the closed loop. capfe90's whole signoff run took 18 min 34 s on 3 cores of this shared machine, most of it in the three runs of cmp_step. Its verdict is FAIL only because signoff/pending still lists cmp_step, under which nothing fails now.
 
+These figures were taken with capfe_switch as it was before the top cell. capfe moved the switch's PRE, VREF and RST exits to its left edge, and cmp_step at ss_cold then read 0.75 LSB with RST leaving above VREF's exit (the CI run of commit df642e2) and 0.6875 LSB with VREF's exit lowered. With RST leaving from S_V's gate below VREF's exit (commit 86fc8b4) it reads 0.5 LSB again (`signoff sim signoff/capfe90.toml cmp_step --corner ss_cold`), because RST's coupling to VREF in the switch falls from 0.20 fF to 0.085 fF. The other corners were not rerun on that switch before the CI run that the capfe design note names.
+
 capfe26 uses the same layout. `signoff sim signoff/capfe26.toml cmp_ac --corner tt,ss_cold,ff_hot -j 3` on commit 12d55be gives a phase margin of 66.6, 69.1 and 64.2 degrees and noise of 10.75, 9.36 and 11.06 uV at tt, ss_cold and ff_hot.
 
 ### Hand checks
