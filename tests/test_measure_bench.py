@@ -58,7 +58,7 @@ def test_decks_hold_both_instances_and_the_sequencer(design):
     for bench, period, count in forms:
         text = built_file(design, f"spice/{bench}.spice").read_text()
         assert re.search(r"(?m)^xdut vdd GND x rst phi_r phi_s b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 clk cmp capfe$", text)
-        assert re.search(r"(?m)^xtruth vdd_truth GND truth_x truth_rst phi_r phi_s truth_b9 ", text)
+        assert re.search(r"(?m)^xtruth vdd_truth GND truth_x rst phi_r phi_s truth_b9 ", text)
         assert f'sim_args=["$ROOT/build/{design}/capfe_seq.vvp"]' in text
         assert re.search(rf"(?m)^VBIT bit_clk GND pulse\(0 \{{vdd\}} \S+ 5e-09 5e-09 \S+ {re.escape(period)}\)$", text)
         assert re.search(r"(?m)^CP x GND 100f", text) if design == "capfe90" else "CP x GND" in text
@@ -67,7 +67,7 @@ def test_decks_hold_both_instances_and_the_sequencer(design):
         assert f"etrim trim_lead 0 vol='{{vdd}}*0.01*v(trim)'" in text
         assert f"ctrim x trim_lead {source.c_trim:g}f" in text and "ctrim_stray x trim_lead 1f" in text
         assert f"ctruth_trim truth_x trim_lead {source.c_trim:g}f" in text
-        assert re.search(r"(?m)^Vtruth_rst truth_rst GND pwl\(0 \{vdd\} 1e-08 \{vdd\} 1.5e-08 0\)$", text)
+        assert "truth_rst" not in text
         assert re.search(r"(?m)^VMODE1 mode1 GND pwl\(0 \{vdd\} \S+ \{vdd\} \S+ 0\)$", text)
         assert text.count("echo \"code_cal_") == count
         planted = [f"{share:g}f" for share in source.planted_ff]
@@ -93,6 +93,7 @@ def test_truth_meter_on_an_ideal_plant(tmp_path):
         "vtrim trim 0 pwl(0 0 8u 0 8.005u 1)",
         "ctruth_plant truth_x plant 2.7f",
         "ctruth_load truth_x 0 1200f",  # about C_X of capfe90 and its D
+        "struth_s3 truth_x x rst 0 truth_switch",  # the reset loop that sets X while RST is high
         *[line for line in measure_bench.trim_lines(340, 0.01) if not line.startswith("ctrim")],
         *measure_bench.truth_lines(),
     ]

@@ -52,7 +52,6 @@ TRUTH_CHECK_PCT = 0.1  # truth of the trim against C_T
 TRUTH = "truth"  # every line of the truth meter and its instance names it
 # The truth instance's RST is high at the operating point only. With RST low from the start, D, VREF and
 # HOLD floated, the operating point failed through gmin and source stepping, and D sat at 24 uV.
-TRUTH_RESET_S = 10e-9
 
 
 class MeasureBenchError(ToolError, RuntimeError):
@@ -172,17 +171,20 @@ def added_lines(index: int, steps: Timing) -> list[str]:
     ]
 
 
-def truth_lines(reference: str = "x", reset: str = "rst") -> list[str]:
-    """Charge amplifier that holds TRUTH_x at the level REFERENCE had while RESET was high.
+def truth_lines(reset: str = "rst") -> list[str]:
+    """Charge amplifier that holds TRUTH_x, from the end of each reset, at the level that X took during it.
 
-    The charge into TRUTH_x is FEEDBACK_FF times minus the step of the feedback capacitor's voltage, TRUTH_across.
+    While RESET is high the amplifier's output follows TRUTH_x and shorts the feedback capacitor, so the truth
+    instance's own reset loop sets X and nothing fights it. The charge into TRUTH_x is FEEDBACK_FF times minus the
+    step of the feedback capacitor's voltage, TRUTH_across.
     """
+    held = f"v({reset})/{{vdd}}"
     return [
         "* truth meter",
-        f"e{TRUTH}_sample {TRUTH}_sample 0 {reference} 0 1",
+        f"e{TRUTH}_sample {TRUTH}_sample 0 {TRUTH}_x 0 1",
         f"s{TRUTH}_sample {TRUTH}_sample {TRUTH}_ref {reset} 0 {TRUTH}_switch",
         f"c{TRUTH}_ref {TRUTH}_ref 0 {cmp_bench._femto(REFERENCE_FF)}",
-        f"e{TRUTH}_amplifier {TRUTH}_out 0 {TRUTH}_ref {TRUTH}_x {AMPLIFIER_GAIN:g}",
+        f"e{TRUTH}_amplifier {TRUTH}_out 0 vol='(1-{held})*{AMPLIFIER_GAIN:g}*(v({TRUTH}_ref)-v({TRUTH}_x))+{held}*v({TRUTH}_x)'",
         f"c{TRUTH}_feedback {TRUTH}_out {TRUTH}_x {cmp_bench._femto(FEEDBACK_FF)}",
         f"e{TRUTH}_across {TRUTH}_across 0 {TRUTH}_out {TRUTH}_x 1",
         f"s{TRUTH}_reset {TRUTH}_out {TRUTH}_x {reset} 0 {TRUTH}_switch",
@@ -256,7 +258,7 @@ def testbench(sizing: dict, drawings: Path, vdd: float | None = None, clock_hz: 
     nets = {"VDD": "vdd", "VSS": "GND", "X": "x", "RST": "rst", "PHI_R": "phi_r", "PHI_S": "phi_s", "CLK": "clk", "CMP": "cmp"}
     nets |= {port: f"b{port[2:-1]}" for port in top_cell.BITS}
     sheet.cell(top_cell.TOP_CELL, top_cell.PORTS, "xdut", 0, 0, nets)
-    held = {"VDD": f"vdd_{TRUTH}", "X": f"{TRUTH}_x", "RST": f"{TRUTH}_rst", "CLK": f"{TRUTH}_low", "CMP": f"{TRUTH}_cmp"}
+    held = {"VDD": f"vdd_{TRUTH}", "X": f"{TRUTH}_x", "RST": "rst", "CLK": f"{TRUTH}_low", "CMP": f"{TRUTH}_cmp"}
     held |= {port: f"{TRUTH}_b{port[2:-1]}" for port in top_cell.BITS}
     sheet.cell(top_cell.TOP_CELL, top_cell.PORTS, f"x{TRUTH}", 0, 900, nets | held)
 
@@ -273,7 +275,6 @@ def testbench(sizing: dict, drawings: Path, vdd: float | None = None, clock_hz: 
         ("VMODE1", "mode1", cmp_bench._pwl(mode1)),
         ("VMODE0", "mode0", "0"),
         (f"V{TRUTH}_low", f"{TRUTH}_low", "0"),
-        (f"V{TRUTH}_rst", f"{TRUTH}_rst", cmp_bench._pwl([(0, SUPPLY), (TRUTH_RESET_S, SUPPLY), (TRUTH_RESET_S + CLOCK_EDGE_S, 0)])),
     ]
     sources += [(f"V{TRUTH}_b{bit}", f"{TRUTH}_b{bit}", SUPPLY if codes["reset"] >> bit & 1 else "0") for bit in range(9, -1, -1)]
     for index, (name, net, value) in enumerate(sources):

@@ -134,11 +134,11 @@ A reading is (code_cal - code_meas) * LSB_fF and every figure is reading minus t
 
 ### Truth meter
 
-The truth comes from a twin instance of the same extracted capfe, run in a second deck of the same bench command right after the DUT's deck. In the twin deck sources replace the DUT (X at the reset level that the DUT's run read, CMP low), and the truth instance, fed from its own VDD source, is the only capfe. A high-gain E source (gain 1e6) holds its X at that level through an ideal 10 fF feedback capacitor that an ideal switch resets while RST is high. PHI_R, PHI_S, the trim lead and the planted sources drive it as they drive the DUT, and it carries its own copies of C_trim, the stray and the planted capacitors. Its B inputs sit at the reset code and its CLK is low. The charge at each phase change is 10 fF times the step of the feedback capacitor's voltage between 1 us before and 1 us after it, and the true dC is that charge over {vdd}.
+The truth comes from a twin instance of the same extracted capfe, run in a second deck of the same bench command right after the DUT's deck. In the twin deck sources replace the DUT (X at the reset level that the DUT's run read, CMP low), and the truth instance, fed from its own VDD source, is the only capfe. It is reset by the sequencer's RST as the DUT is. While RST is high a high-gain E source (gain 1e6) follows the truth instance's X and an ideal switch shorts its 10 fF feedback capacitor, so the instance's own reset loop sets X. When RST falls the source holds X at that level through the feedback capacitor. The truth instance's preamplifier then stays balanced under mismatch, where a level taken from the DUT left it open loop a few millivolts off and its PRE ran away during the measurements. PHI_R, PHI_S, the trim lead and the planted sources drive it as they drive the DUT, and it carries its own copies of C_trim, the stray and the planted capacitors. Its B inputs sit at the reset code and its CLK is low. The charge at each phase change is 10 fF times the step of the feedback capacitor's voltage between 1 us before and 1 us after it, and the true dC is that charge over {vdd}.
 
 With the truth instance in the DUT's own deck a full run took 366 s to 413 s on one thread (commit d4be696). In the twin deck it takes about 50 s, and the DUT's deck about 125 s to 142 s. A second instance in the same deck would also draw a Cr - Cs of its own under mismatch (below).
 
-Its RST is high only for the first 10 ns. With RST low from time 0, D, VREF and HOLD floated, the operating point failed through gmin and source stepping and D sat at 24 uV. With the short reset D starts at VCM (1.662 V at tt). The bench prints truth_x_op_v and truth_d_op_v and fails a run where either lies outside 0 to VDD.
+A first form of the meter held the truth instance's X at the DUT's reset level, with the instance's RST high for its first 10 ns only. In 5 of 40 mismatch samples of capfe90 its operating point then failed every stepping method and the truth of the trim came out 1.2 % low, which the run's own check of the trim refused.
 
 A gain of 1e6 leaves C_X / (A C_f), about 1.2e-4, of the charge on the held X, so the truth reads low by that share (0.0003 fF on 2.7 fF). A gain of 1e8 removed it but made the run 1.6 times slower. tests/test_measure_bench.py checks the meter on ideal elements within 0.1 %: 2.7 fF stepped by the supply in both directions, and C_trim with its stray stepped by 1 % of it. In every run the truth of the trim measurement is set against (C_trim + 1 fF) * trim_ratio and printed as trim_truth_error_pct, and a run outside 0.1 % fails.
 
