@@ -48,7 +48,7 @@ C {capfe.sym} 0 900 0 0 {name=xtruth}
 C {lab_pin.sym} -120.0 750.0 0 0 {name=lxtruth_0 sig_type=std_logic lab=vdd_truth}
 C {lab_pin.sym} -120.0 770.0 0 0 {name=lxtruth_1 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 120.0 750.0 0 1 {name=lxtruth_2 sig_type=std_logic lab=truth_x}
-C {lab_pin.sym} -120.0 790.0 0 0 {name=lxtruth_3 sig_type=std_logic lab=truth_rst}
+C {lab_pin.sym} -120.0 790.0 0 0 {name=lxtruth_3 sig_type=std_logic lab=rst}
 C {lab_pin.sym} -120.0 810.0 0 0 {name=lxtruth_4 sig_type=std_logic lab=phi_r}
 C {lab_pin.sym} -120.0 830.0 0 0 {name=lxtruth_5 sig_type=std_logic lab=phi_s}
 C {lab_pin.sym} -120.0 850.0 0 0 {name=lxtruth_6 sig_type=std_logic lab=truth_b9}
@@ -84,39 +84,36 @@ C {lab_pin.sym} 100 430 0 1 {name=lVMODE0m sig_type=std_logic lab=GND}
 C {vsource.sym} 240 400 0 0 {name=Vtruth_low value="0" savecurrent=false}
 C {lab_pin.sym} 240 370 0 1 {name=lVtruth_lowp sig_type=std_logic lab=truth_low}
 C {lab_pin.sym} 240 430 0 1 {name=lVtruth_lowm sig_type=std_logic lab=GND}
-C {vsource.sym} 380 400 0 0 {name=Vtruth_rst value="pwl(0 \{vdd\} 1e-08 \{vdd\} 1.5e-08 0)" savecurrent=false}
-C {lab_pin.sym} 380 370 0 1 {name=lVtruth_rstp sig_type=std_logic lab=truth_rst}
-C {lab_pin.sym} 380 430 0 1 {name=lVtruth_rstm sig_type=std_logic lab=GND}
-C {vsource.sym} 520 400 0 0 {name=Vtruth_b9 value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 520 370 0 1 {name=lVtruth_b9p sig_type=std_logic lab=truth_b9}
-C {lab_pin.sym} 520 430 0 1 {name=lVtruth_b9m sig_type=std_logic lab=GND}
-C {vsource.sym} 660 400 0 0 {name=Vtruth_b8 value="0" savecurrent=false}
-C {lab_pin.sym} 660 370 0 1 {name=lVtruth_b8p sig_type=std_logic lab=truth_b8}
-C {lab_pin.sym} 660 430 0 1 {name=lVtruth_b8m sig_type=std_logic lab=GND}
-C {vsource.sym} 800 400 0 0 {name=Vtruth_b7 value="0" savecurrent=false}
-C {lab_pin.sym} 800 370 0 1 {name=lVtruth_b7p sig_type=std_logic lab=truth_b7}
-C {lab_pin.sym} 800 430 0 1 {name=lVtruth_b7m sig_type=std_logic lab=GND}
-C {vsource.sym} 940 400 0 0 {name=Vtruth_b6 value="0" savecurrent=false}
-C {lab_pin.sym} 940 370 0 1 {name=lVtruth_b6p sig_type=std_logic lab=truth_b6}
-C {lab_pin.sym} 940 430 0 1 {name=lVtruth_b6m sig_type=std_logic lab=GND}
-C {vsource.sym} 1080 400 0 0 {name=Vtruth_b5 value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 1080 370 0 1 {name=lVtruth_b5p sig_type=std_logic lab=truth_b5}
-C {lab_pin.sym} 1080 430 0 1 {name=lVtruth_b5m sig_type=std_logic lab=GND}
-C {vsource.sym} 1220 400 0 0 {name=Vtruth_b4 value="0" savecurrent=false}
-C {lab_pin.sym} 1220 370 0 1 {name=lVtruth_b4p sig_type=std_logic lab=truth_b4}
-C {lab_pin.sym} 1220 430 0 1 {name=lVtruth_b4m sig_type=std_logic lab=GND}
-C {vsource.sym} 1360 400 0 0 {name=Vtruth_b3 value="0" savecurrent=false}
-C {lab_pin.sym} 1360 370 0 1 {name=lVtruth_b3p sig_type=std_logic lab=truth_b3}
-C {lab_pin.sym} 1360 430 0 1 {name=lVtruth_b3m sig_type=std_logic lab=GND}
-C {vsource.sym} 1500 400 0 0 {name=Vtruth_b2 value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 1500 370 0 1 {name=lVtruth_b2p sig_type=std_logic lab=truth_b2}
-C {lab_pin.sym} 1500 430 0 1 {name=lVtruth_b2m sig_type=std_logic lab=GND}
-C {vsource.sym} 1640 400 0 0 {name=Vtruth_b1 value="0" savecurrent=false}
-C {lab_pin.sym} 1640 370 0 1 {name=lVtruth_b1p sig_type=std_logic lab=truth_b1}
-C {lab_pin.sym} 1640 430 0 1 {name=lVtruth_b1m sig_type=std_logic lab=GND}
-C {vsource.sym} 1780 400 0 0 {name=Vtruth_b0 value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 1780 370 0 1 {name=lVtruth_b0p sig_type=std_logic lab=truth_b0}
-C {lab_pin.sym} 1780 430 0 1 {name=lVtruth_b0m sig_type=std_logic lab=GND}
+C {vsource.sym} 380 400 0 0 {name=Vtruth_b9 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 380 370 0 1 {name=lVtruth_b9p sig_type=std_logic lab=truth_b9}
+C {lab_pin.sym} 380 430 0 1 {name=lVtruth_b9m sig_type=std_logic lab=GND}
+C {vsource.sym} 520 400 0 0 {name=Vtruth_b8 value="0" savecurrent=false}
+C {lab_pin.sym} 520 370 0 1 {name=lVtruth_b8p sig_type=std_logic lab=truth_b8}
+C {lab_pin.sym} 520 430 0 1 {name=lVtruth_b8m sig_type=std_logic lab=GND}
+C {vsource.sym} 660 400 0 0 {name=Vtruth_b7 value="0" savecurrent=false}
+C {lab_pin.sym} 660 370 0 1 {name=lVtruth_b7p sig_type=std_logic lab=truth_b7}
+C {lab_pin.sym} 660 430 0 1 {name=lVtruth_b7m sig_type=std_logic lab=GND}
+C {vsource.sym} 800 400 0 0 {name=Vtruth_b6 value="0" savecurrent=false}
+C {lab_pin.sym} 800 370 0 1 {name=lVtruth_b6p sig_type=std_logic lab=truth_b6}
+C {lab_pin.sym} 800 430 0 1 {name=lVtruth_b6m sig_type=std_logic lab=GND}
+C {vsource.sym} 940 400 0 0 {name=Vtruth_b5 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 940 370 0 1 {name=lVtruth_b5p sig_type=std_logic lab=truth_b5}
+C {lab_pin.sym} 940 430 0 1 {name=lVtruth_b5m sig_type=std_logic lab=GND}
+C {vsource.sym} 1080 400 0 0 {name=Vtruth_b4 value="0" savecurrent=false}
+C {lab_pin.sym} 1080 370 0 1 {name=lVtruth_b4p sig_type=std_logic lab=truth_b4}
+C {lab_pin.sym} 1080 430 0 1 {name=lVtruth_b4m sig_type=std_logic lab=GND}
+C {vsource.sym} 1220 400 0 0 {name=Vtruth_b3 value="0" savecurrent=false}
+C {lab_pin.sym} 1220 370 0 1 {name=lVtruth_b3p sig_type=std_logic lab=truth_b3}
+C {lab_pin.sym} 1220 430 0 1 {name=lVtruth_b3m sig_type=std_logic lab=GND}
+C {vsource.sym} 1360 400 0 0 {name=Vtruth_b2 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 1360 370 0 1 {name=lVtruth_b2p sig_type=std_logic lab=truth_b2}
+C {lab_pin.sym} 1360 430 0 1 {name=lVtruth_b2m sig_type=std_logic lab=GND}
+C {vsource.sym} 1500 400 0 0 {name=Vtruth_b1 value="0" savecurrent=false}
+C {lab_pin.sym} 1500 370 0 1 {name=lVtruth_b1p sig_type=std_logic lab=truth_b1}
+C {lab_pin.sym} 1500 430 0 1 {name=lVtruth_b1m sig_type=std_logic lab=GND}
+C {vsource.sym} 1640 400 0 0 {name=Vtruth_b0 value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 1640 370 0 1 {name=lVtruth_b0p sig_type=std_logic lab=truth_b0}
+C {lab_pin.sym} 1640 430 0 1 {name=lVtruth_b0m sig_type=std_logic lab=GND}
 C {capa.sym} 400 0 0 0 {name=CP value="100f" m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=lCPp sig_type=std_logic lab=x}
 C {lab_pin.sym} 400 30 0 1 {name=lCPm sig_type=std_logic lab=GND}
@@ -158,10 +155,10 @@ ctrim_stray x trim_lead 1f
 ctruth_trim truth_x trim_lead 100f
 ctruth_trim_stray truth_x trim_lead 1f
 * truth meter
-etruth_sample truth_sample 0 x 0 1
+etruth_sample truth_sample 0 truth_x 0 1
 struth_sample truth_sample truth_ref rst 0 truth_switch
 ctruth_ref truth_ref 0 1000f
-etruth_amplifier truth_out 0 truth_ref truth_x 1e+06
+etruth_amplifier truth_out 0 vol='(1-v(rst)/\{vdd\})*1e+06*(v(truth_ref)-v(truth_x))+v(rst)/\{vdd\}*v(truth_x)'
 ctruth_feedback truth_out truth_x 10f
 etruth_across truth_across 0 truth_out truth_x 1
 struth_reset truth_out truth_x rst 0 truth_switch
