@@ -172,6 +172,10 @@ The figures were set against hand values as follows:
 - lsb_trimmed_ff at tt, 0.01122 fF, against the sizing's lsb_ff of 0.01055 fF, which is taken at the bcs corner with a C_X that the sizing's comparator model puts about 220 fF too high (capfe_cmp design note, section Sizing model). At ff_hot (bcs) the trim gives 0.01015 fF, within 4 % of the sizing.
 - idd_avg_ua at tt, 27.0 uA, against the preamplifier and bias current of 25.1 uA (capfe_cmp design note, operating points at reset) and the VCM generator's 1.65 uA (capfe_switch result table, current from VDD), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
 
+### Mismatch samples of the sample form
+
+`signoff sim signoff/capfe90.toml measure --corner tt --samples 40` on commit ab4faf5: offset_ff has a mean and 3 sigma from -0.023 to 0.026 fF over the 40 samples (the row allows -0.1 to 0.1 fF), and idd_avg_ua lies between 24.9 and 29.0 uA. The truth of the 0 % case, Cr - Cs of each sample as its truth twin meets it, runs from -0.44 to 0.53 fF (sigma 0.19 fF), and every reading follows it to within the offset's spread. The same run of capfe26 gives offset_ff from -0.031 to -0.002 fF in 38 samples. In samples 2 and 16 the truth twin stops with "timestep too small" at the truth instance's latch (xtruth.xcmp_onb) when RST rises after the last measurement, so those samples give no value and capfe26's rows offset_mc and idd_avg_mc are listed in signoff/pending. A strobe of the truth instance's comparator during the first reset did not cure it.
+
 ### Cost
 
 One run of the full form costs about 175 s on one thread (the DUT's deck and the truth twin), and one run of the sample form about 63 s (47 s and 16 s at tt with mismatch seed 3, commit d4be696). CI runs the full form at the three corners of both configurations and the sample form for 40 samples of each, about 17 and 84 core minutes. The mismatch samples cannot run the full form within the CI budget, so the sample form prints no dC error or cp_shift figure and the rows dc_error_*_mc and cp_shift_mc get no value (signoff/pending).
