@@ -110,7 +110,7 @@ The short form at a 500 kHz bit clock read 508 and 512 against 506 and 502 at 10
 
 ### Cost in CI
 
-One full run of the bench costs about 20 s on one thread at the chosen options on the capacitance-only netlist, and one short run 15 s. CI makes 86 runs of it (two configurations, three corners and 40 samples each), about 29 core minutes in the full form. A bench of six merged measurements will cost about six times as much per run, since the cost follows the switching events.
+One run of the first form cost about 20 s on one thread at the chosen options on the capacitance-only netlist, and one short run 15 s. CI makes 86 runs of the bench (two configurations, three corners and 40 samples each), which in the first form came to about 29 core minutes. The full form below costs more, since the cost follows the switching events.
 
 ## Full measure bench
 
