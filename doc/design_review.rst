@@ -24,7 +24,7 @@ First review
      - S3 eight times wider cannot fail the offset row, because its charge cancels in the merged sequence and no range limit separates one S3 from eight.
      - blocker
      - The closed-loop topology takes the offset out of the calibration code, and the sequencer flags a calibration code outside an explicit window of twice the worst S3 charge plus kT/C and the residual offset.
-     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). The sequencer's window flag one code inside and outside each end of the window (tests/test_sequencer.py::test_window_flag_at_each_edge). The fault s3_eight_wide (tests/faults/s3_eight_wide.patch) on the offset row of capfe90. On the first form of the bench S3 eight times wider read calibration codes of 599 at tt and 621 at ff_hot, outside the window of 442 to 582, and 580 at ss_cold, just inside it, so the fault fails the offset row at two of the three corners (signoff/pending).
+     - The sizing's window and bound, with S3 eight times wider outside the bound (tests/test_sizing.py::test_review_2_eight_times_s3_leaves_the_window), and equation 4.1 at its worst corner set against a simulated discharge at every corner (tests/test_switch.py::test_worst_equation_charge_covers_every_corner). The sequencer's window flag one code inside and outside each end of the window (tests/test_sequencer.py::test_window_flag_at_each_edge). The fault s3_eight_wide (tests/faults/s3_eight_wide.patch) on the offset row of capfe90. On the first form of the bench S3 eight times wider read calibration codes of 599 at tt and 621 at ff_hot, outside the window of 442 to 582, and 580 at ss_cold, just inside it, In the CI run of commit 565870f signoff counts the fault as caught: at ff_hot the calibration code is 612, outside the window, and no offset is printed. At tt and ss_cold the truth twin of the patched copy stopped with a time step too small, so those corners give no figure of their own (signoff/pending, capfe:review:truth_twin_timestep).
    * - 3
      - A planted residual charge drawn as series R-C branches beside Cr and Cs cancels, because PHI_R and PHI_S are complementary.
      - serious
@@ -44,7 +44,7 @@ First review
      - One DAC MSB unit removed cannot fail the 0.1 fF dC error row, because it moves a reading by 1 LSB only where the two codes straddle code 512.
      - serious
      - The required entry is kept as a listed miss with this arithmetic, and an own check of the DAC step from code 511 to 512 at D catches the same patch.
-     - The DAC step bench's own row dac_msb_step (the step from code 511 to 512 at D, 0.5 to 1.5 mean steps at the three corners and in 40 samples, doc/capfe_dac.md) and the fault msb_unit_step, which removes one b9 unit from schematic and layout and fails that row in signoff's run of capfe90. The entry msb_unit_dc_error plants the same patch on the dC error row of 3 %. On capfe90 the calibration codes lie near 500 and the measurement codes of the planted cases above 512 (536 to 752 at the three corners), so those readings straddle code 512 and the missing unit moves each by about 1 LSB (0.011 fF), well inside the 0.1 fF row. The entry is therefore expected to miss and is listed in signoff/pending, as the plan foresaw.
+     - The DAC step bench's own row dac_msb_step (the step from code 511 to 512 at D, 0.5 to 1.5 mean steps at the three corners and in 40 samples, doc/capfe_dac.md) and the fault msb_unit_step, which removes one b9 unit from schematic and layout and fails that row in signoff's run of capfe90. The entry msb_unit_dc_error plants the same patch on the dC error row of 3 %. On capfe90 the calibration codes lie near 500 and the measurement codes of the planted cases above 512 (536 to 752 at the three corners), so those readings straddle code 512 and the missing unit moves each by about 1 LSB (0.011 fF), well inside the 0.1 fF row. The entry is therefore expected to miss and is listed in signoff/pending, as the plan foresaw. In the CI run of commit 565870f it missed: dc_error_3 read 0.029, 0.017 and 0.031 fF at tt, ss_cold and ff_hot with the unit removed.
    * - 7
      - VCM noise was missing: with 5 uA and 1 pF it is about 64 uV rms, 0.066 fF at 3 sigma with 500 fF added.
      - serious
@@ -54,7 +54,7 @@ First review
      - The CI budget did not fit 2 cores.
      - serious
      - Spec faults run on the three corner rows only, RC extraction only while one extraction takes at most 3 minutes, and a make target that times one measure run and one extraction.
-     - Not built yet: the timing target, which needs the measure bench and the whole capfe (signoff/pending, capfe:budget:ci_timing). Whole runs of .ci/run so far, each from a fresh clone of main with the command ``env -i PATH="$PATH" PDK_ROOT=/opt/pdk HOME= CI=true bash .ci/run`` on this machine's 8 cores, on 2026-12-23: commit 3112f7a (capfe_caps and capfe_switch) 1 min 27 s, commit 7190b41 (with capfe_dac) 4 min 0 s, and commit 3c78045 (with capfe_cmp and its benches) 16 min 50 s, of which capfe90's signoff run took about 11 min, most of it the three runs of cmp_step at 370 to 470 s each. Other simulations shared the machine during the first two. None of these was held to 2 cores; an earlier run of capfe_caps and capfe_switch only took 1 min 58 s with taskset to 2 cores. The RC extraction of every cell, capfe_dac and capfe_cmp included, takes under 5 s.
+     - The measure bench and make measure-study time one run of each form, and doc/capfe.md gives the extraction times of capfe (4 s with resistance). The fresh-clone run of commit 565870f, with the whole capfe, the measure bench at every corner and sample and its two faults, took 38 min 6 s on 8 cores with 169 core minutes of CPU, over the 30-minute target (signoff/pending, capfe:budget:ci_timing); it was not held to 2 cores. Earlier whole runs of .ci/run so far, each from a fresh clone of main with the command ``env -i PATH="$PATH" PDK_ROOT=/opt/pdk HOME= CI=true bash .ci/run`` on this machine's 8 cores, on 2026-12-23: commit 3112f7a (capfe_caps and capfe_switch) 1 min 27 s, commit 7190b41 (with capfe_dac) 4 min 0 s, and commit 3c78045 (with capfe_cmp and its benches) 16 min 50 s, of which capfe90's signoff run took about 11 min, most of it the three runs of cmp_step at 370 to 470 s each. Other simulations shared the machine during the first two. None of these was held to 2 cores; an earlier run of capfe_caps and capfe_switch only took 1 min 58 s with taskset to 2 cores. The RC extraction of every cell, capfe_dac and capfe_cmp included, takes under 5 s.
 
 Second review
 -------------

@@ -163,7 +163,7 @@ The kit draws the mismatch of every cap_cmim and MOS per instance, so a second c
 | truth of the 0 % case (fF) | 0.0334 | 0.0332 | 0.0337 | 0.0419 | 0.0417 | 0.0421 |
 | run, one thread (DUT, truth twin) | 125 s, 48 s | 142 s, 53 s | 121 s, 44 s | 122 s, 50 s | 136 s, 55 s | 118 s, 52 s |
 
-The calibration codes of capfe90 lie between 493 and 506, inside the window of 442 to 582. The trim moves about 300 codes, and the measurement codes of the planted cases lie between 531 and 752.
+The CI run of commit 565870f, after the truth meter was changed to reset with the sequencer and capfe_switch's RST exit moved, read capfe90's rows again at the three corners: dc_error 0.012 to 0.060 fF, offset 0.003 to 0.027 fF, cp_shift -0.010 to 0.012 fF and idd_avg 18.2 to 33.9 uA, all met. In capfe26 its truth twin stopped at ss_cold (signoff/pending). The calibration codes of capfe90 lie between 493 and 508, inside the window of 442 to 582. The trim moves about 300 codes, and the measurement codes of the planted cases lie between 531 and 752.
 
 The figures were set against hand values as follows:
 
@@ -171,6 +171,13 @@ The figures were set against hand values as follows:
 - The truth of the trim is (340 + 1) fF times 1 %, less the same share.
 - lsb_trimmed_ff at tt, 0.01122 fF, against the sizing's lsb_ff of 0.01055 fF, which is taken at the bcs corner with a C_X that the sizing's comparator model puts about 220 fF too high (capfe_cmp design note, section Sizing model). At ff_hot (bcs) the trim gives 0.01015 fF, within 4 % of the sizing.
 - idd_avg_ua at tt, 27.0 uA, against the preamplifier and bias current of 25.1 uA (capfe_cmp design note, operating points at reset) and the VCM generator's 1.65 uA (capfe_switch result table, current from VDD), 26.75 uA in all. The remaining 0.3 uA is the C V f of the switched capacitors, at most about 2 x 10.5 pF x 3.3 V per 230 us from the DAC and 0.3 pC from Cr and Cs.
+
+### Faults
+
+Both faults of the block run on the measure bench in capfe90's configuration, each on one row at the three corners. In the CI run of commit 565870f:
+
+- s3_eight_wide (S3 eight times wider) is caught on the offset row. At ff_hot the calibration code is 612, outside the window of 442 to 582, and no offset is printed. At tt and ss_cold the truth twin of the patched copy stopped with a time step too small, as listed in signoff/pending. On the first form of the bench the same patch read calibration codes of 599, 580 and 621 at tt, ss_cold and ff_hot, so ss_cold stays inside the window by 2 codes.
+- msb_unit_dc_error (one MSB unit removed) is not caught on dc_error_3, which reads 0.029, 0.017 and 0.031 fF at tt, ss_cold and ff_hot against 0.040, 0.049 and 0.060 fF without the fault. The plan expects this miss, and it is listed.
 
 ### Mismatch samples of the sample form
 
